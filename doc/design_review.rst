@@ -1,0 +1,112 @@
+Design review
+=============
+
+Before design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below came with a failing case, was checked before the plan changed, and is fixed in the plan. The last column names the test or run that covers it. Where that test comes with a later part, the row says so and the part stands on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - el_bbl_buf_x1 in standby (PC = PC_b = 0) with A held at VDD: the true pull-up lifts Y to about 0.55 V and the true boost PMOS conducts from Y into PC, 1.6 uA at ss and 125 C and 20 uA at ff and 125 C.
+     - serious
+     - A header NMOS from VDD to both pull-ups and a footer NMOS from both pull-downs to VSS, gated by PC_b and shared by both halves.
+     - standby_leakage bench over every input state at tt and ss; not built yet (brief:proof:standby_leakage). The sizing study of el_bbl_buf_x1 repeats the standby probe.
+   * - R2
+     - Swapping every true and false pin maps the mux2 pull-up S D1 + S_N D0 onto S_N D1_N + S D0_N, which is not the false pull-up, so the mirror step rejects a correct el_bbl_mux2_x1.
+     - serious
+     - The mirror is found as a netlist automorphism that swaps some pin pairs and keeps the rest. For the mux2 it swaps D0, D1 and Y and keeps S and S_N.
+     - synthesiser unit tests on buf, mux2, mux4 and a netlist with no mirror; come with the mirror step (issue of el_bbl_buf_x1).
+   * - R3
+     - The mux needs more Metal1 crossings of the axis than a 3.78 um cell leaves, and kit-width rails leave the first track 0.12 um from the rail, below M1.b.
+     - serious
+     - doc/template.md counts the crossings of every cell and sets the height to 4.62 um. The rail is 0.30 um, so the first track clears it by 0.19 um. PC and PC_b are Metal2 pins on the axis.
+     - doc/template.md; tests/template.test; signoff drc and abutment of el_tap (pass). el_bbl_mux4_x1 does not fit and is pending.
+   * - R4
+     - The rule reader stops on the kit as shipped, because Magic and the KLayout values disagree on AFil.b, MFil.a1, MFil.b and Seal.f, Magic gives PWB.f twice and some messages lack a closing quote.
+     - serious
+     - Only the rules in rules::used are cross-checked. Known disagreements are listed in tech/rule_exceptions.tcl with the chosen source and a reason, and a listed disagreement that has left the kit is an error too.
+     - tests/rules.test on the kit's files and on garbled and truncated copies.
+   * - R5
+     - A spacing planted 10% low is caught by the reader's own cross-check, synthesis stops and signoff counts the crash as no catch.
+     - moderate
+     - The planted patch lowers the merged value after the cross-check. el_tap draws no two Metal1 shapes at M1.b, so the patch lowers Cnt.b (0.162 um), which el_tap draws at exactly its minimum between tap contacts.
+     - signoff fault rule_spacing_low, caught by drc on el_tap (Cnt.b).
+   * - R6
+     - The signed integral of a supply current over a period cancels the charge that PC recovers, and the kit mux has no PC, so its spread is zero and the ratio divides by zero.
+     - serious
+     - Charge drawn is the integral of the positive part of each supply's current. The kit mux's spread is taken from VDD, and a second locked row bounds PC, PC_b and VDD together.
+     - pc_charge bench and the charge check against Q = C V; not built yet (brief:proof:data_independence, brief:proof:charge_check).
+   * - R7
+     - A converter that samples while PC is high and closes on the falling PC meets inputs that follow PC down, so its hold margin is zero at every corner.
+     - serious
+     - The converter resolves on the difference of A and A_N while they are boosted and holds while both are low. It never closes on the falling PC.
+     - bbl_chain at tt, ss and ff, and logic and arcs of el_cvt_tbuf_x1; not built yet (brief:proof:bbl_chain, brief:cell:el_cvt_tbuf_x1).
+   * - R8
+     - Liberty as planned has no setup and hold of the data pins against PC and no converter data arcs, and signoff's liberty check fails a cell with a missing constraint.
+     - serious
+     - Constraints against the rising PC for BBL cells, and the converter's A, A_N and EN arcs with their constraints, are in the characterisation plan.
+     - signoff liberty and arcs; pending until the characterisation issue.
+   * - R9
+     - About 9,100 transient runs at 1 s each exceed the CI budget, and a pool as wide as the core count takes four times as long on two cores as on eight.
+     - serious
+     - One ngspice process per table, side states searched once, two-core total held to 45 minutes.
+     - doc/budget.md, timed on this machine and on two cores at each landing.
+   * - R10
+     - ``[[rebuilt]]`` compared each committed view with itself because the build wrote into the committed folders.
+     - moderate
+     - The build writes under build/, and ``make views`` updates the committed copies.
+     - signoff rebuilt on lef/ and tech/el_site.lef (pass). A planted stale view is not added yet.
+   * - R11
+     - OpenROAD's ``tapcell -distance`` places taps twice the distance apart, so every 30 um leaves diffusion up to 30 um from a tie, beyond LU.a and LU.b.
+     - moderate
+     - The template's tap reach is 20 um, and the flow passes it as the distance.
+     - block drc; not built yet (el_cells:routed).
+   * - R12
+     - Separate evaluation networks keep the internal nodes of the series pairs charged from earlier cycles. The sixteen-device el_bbl_mux2_x1 spread 3.7 fC of PC charge against 17.6 fC for sg13g2_mux2_1 (ratio 0.21).
+     - serious
+     - Fully connected networks with twelve devices, in which every internal node conducts to an output in every evaluation (probe: 0.003 fC).
+     - pc_charge bench on the extracted mux2 and the bridge-removed and false-rail-load faults; not built yet.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each was tried with the shortest simulation that shows it, on a schematic-level netlist or a behavioural model with untuned widths. The decks, models and figures are in doc/probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - el_bbl_mux2_x1 boosted at ss with Y high while its drivers evaluate, so every data pair sits between the rails. Current flows from PC through the boost PMOS, Y, the data devices and Y_N into PC_b, past the header and footer. The probe drew 0.34 uA with every data input at 0.38 V and 8.05 uA at 0.58 V. With selects between the rails too, the current depends on the data by 0.15 uA, about 0.36 fC in a 1 ns boost. Ideal full-swing inputs show 0.6 nA, so a pc_charge bench with ideal drivers misses the path.
+     - serious
+     - The pc_charge bench must drive every input from an extracted opposite-phase BBL gate on its own metered supplies. PC_b-gated isolation devices at each output cut the probe's current to 0.3 nA in every case. The sizing study decides on them, with their cost in evaluated difference (55 mV to 42 mV in the probe) and in crossings (doc/template.md).
+     - pc_charge with driven inputs; not built yet (brief:proof:boost_path).
+   * - S2
+     - After standby, the clock that rises first boosts gates that never evaluated, so they latch a value set by mismatch. It passes down the pipeline and the converter stores it as valid, so Z changes at random.
+     - serious
+     - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives.
+     - bbl_chain with a stop and restart, once with PC first and once with PC_b first; not built yet (brief:proof:restart). Not simulated yet, because no gate is sized.
+   * - S3
+     - An N gate drives a P gate. In the register model the driver's outputs return to zero on the same event at which the P gate samples, so a legal event order samples 0. The Icarus probe latched 0 in every cycle whenever the driver's clock moved first. Output delays hide it only while the driver's fall delay exceeds the clock skew.
+     - serious
+     - Model each BBL gate as a latch that follows its inputs during evaluation (PC pin low, PC_b pin high) while every input pair is complementary and holds otherwise, with outputs PC & q and PC & !q. In the probe this passed a pattern through four stages at every skew tried.
+     - Verilog and Liberty model of el_bbl_buf_x1 and a cascade of opposite-phase gates with skew; not built yet (brief:proof:model_race).
+   * - S4
+     - bbl_chain, the only multi-gate functional bench, has no pass limits, so sign-off passes with a chain that carries wrong bits at ss.
+     - serious
+     - bbl_chain gets binding rows at tt and ss at 500 MHz: zero wrong bits at every stage and at Z, an evaluated difference of at least 200 mV, and a minimum boosted swing that the sizing study states.
+     - bbl_chain rows in signoff/el_cells.toml with the bench; not built yet (brief:proof:bbl_chain). Not simulated, because the case is about the plan's limits.

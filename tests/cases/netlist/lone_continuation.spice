@@ -1,0 +1,3 @@
++ VDD VSS
+.subckt el_tap VDD VSS
+.ends

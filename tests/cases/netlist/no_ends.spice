@@ -1,0 +1,2 @@
+.subckt el_tap VDD VSS
+XR1 VDD VDD ntap1 w=0.96e-6 l=0.30e-6

@@ -1,0 +1,4 @@
+.subckt el_tap VDD VSS
+XR1 VDD VDD ntap1 w=0.96e-6
+.param x=1
+.ends

@@ -1,0 +1,85 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/frame.tcl synth/tap.tcl} {
+    source [file join $root $file]
+}
+set cases [file join $root tests cases netlist]
+
+# MAGIC STAND-INS
+# Outside Magic the drawing commands only record what they were given.
+set drawn {}
+proc box {args} {set ::box $args}
+proc paint {layer} {lappend ::drawn [list $layer {*}$::box]}
+proc label {args} {}
+proc port {args} {}
+proc property {args} {}
+
+proc cuts_of {layer} {
+    lmap entry $::drawn {
+        if {[lindex $entry 0] ne $layer} continue
+        string map {um {}} [lrange $entry 1 end]
+    }
+}
+
+# NETLIST READER
+test netlist-1.1 {exported el_tap netlist} -body {
+    set netlist [netlist::read [file join $cases el_tap.spice]]
+    list [dict get $netlist cell] [dict get $netlist ports] \
+        [lmap device [dict get $netlist devices] {dict get $device model}] \
+        [dict get [lindex [dict get $netlist devices] 0] params w]
+} -result {el_tap {VDD VSS} {ntap1 ptap1} 0.96e-6}
+
+foreach {name file message} {
+    1.2 no_ends.spice           {*has no .ends*}
+    1.3 two_cells.spice         {*second subcircuit*}
+    1.4 stray_line.spice        {*not a subcircuit instance*}
+    1.5 lone_continuation.spice {*continues nothing*}
+    1.6 node_after_param.spice  {*node after its parameters*}
+    1.7 missing.spice           {*cannot read*}
+} {
+    test netlist-$name "bad netlist $file" -body {
+        netlist::read [file join $cases $file]
+    } -returnCodes error -match glob -result $message
+}
+
+# PAINTING
+test paint-1.1 {off-grid coordinate fails} -body {
+    paint::um 0.402
+} -returnCodes error -match glob -result {*off the 0.005 um grid*}
+
+test paint-1.2 {cuts at minimum spacing} -setup {
+    set drawn {}
+} -body {
+    paint::cuts ptapc 0.07 0.89 0 0.16 0.18
+    cuts_of ptapc
+} -result {{0.230 -0.080 0.390 0.080} {0.570 -0.080 0.730 0.080}}
+
+test paint-1.3 {an off-grid spacing is rounded up to the grid} -setup {
+    set drawn {}
+} -body {
+    paint::cuts ptapc 0.07 0.89 0 0.16 0.162
+    cuts_of ptapc
+} -result {{0.075 -0.080 0.235 0.080} {0.400 -0.080 0.560 0.080} {0.725 -0.080 0.885 0.080}}
+
+test paint-1.4 {no room for a cut fails} -body {
+    paint::cuts ptapc 0.07 0.20 0 0.16 0.18
+} -returnCodes error -match glob -result {*no ptapc cut fits*}
+
+# EL_TAP
+set rules [rules::load]
+set frame [template::derive $rules]
+
+test tap-1.1 {el_tap draws two contacts a tap at Cnt.b} -setup {
+    set drawn {}
+} -body {
+    tap::draw $frame $rules [netlist::read [file join $cases el_tap.spice]]
+    list [llength [cuts_of ntapc]] [llength [cuts_of ptapc]] [cuts_of ntap]
+} -result {2 2 {{0.000 4.470 0.960 4.770}}}
+
+test tap-1.2 {an N-tap tied to VSS is refused} -body {
+    tap::draw $frame $rules [netlist::read [file join $cases tap_wrong_rail.spice]]
+} -returnCodes error -match glob -result {*R1 must tie both ends to VDD*}
+
+cleanupTests

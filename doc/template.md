@@ -1,0 +1,59 @@
+# Cell template
+
+Every cell sits on el_site rows and shares one frame: rails on Metal1 at the top and bottom edges, horizontal Metal1 tracks, vertical Metal2 tracks on the site centres, one NWell edge and fixed diffusion bands. tech/template.tcl derives each number below from the rules that the rule reader returns, so a changed rule moves the frame. The figures in this note are what `template::derive` gives for the PDK on this machine.
+
+## Frame
+
+| item | value | how it is set |
+|---|---|---|
+| Metal1 track pitch | 0.42 um, tracks at y = 0.42 k | chosen, and checked to hold a Via1 landing (V1.a + 2 V1.c) beside a minimum wire at M1.b |
+| Metal2 track pitch | 0.48 um, offset 0.24 um | chosen, and checked against Mn.a + Mn.b and V1.a + V1.b (both 0.41 um) |
+| site | el_site, CLASS CORE, SYMMETRY Y, 0.48 by 4.62 um | one Metal2 pitch wide, eleven Metal1 pitches high |
+| rails | VDD at the top, VSS at the bottom, 0.30 um wide, centred on the edge | 2 (0.42 - M1.a/2 - M1.b) = 0.32 um, capped at the M1.e width of 0.30 um so that the wide-metal spacing never applies |
+| first inner track | 0.19 um clear of the rail | above M1.b |
+| NWell | from y = 2.73 um (6.5 pitches) to the top edge, across the cell | chosen, see below |
+| P-diffusion band | y from 3.04 to 4.26 um, at least 0.335 um from either side | NWell edge + NW.c; top edge - tap half height - pSD.d1 - pSD.c; pSD.b/2 + pSD.c from the side |
+| N-diffusion band | y from 0.36 to 2.42 um, gates from 0.48 um, at least 0.105 um from either side | tap half height + pSD.c1 + pSD.d (gates: + pSD.j); NWell edge - NW.d; Act.b/2 from the side |
+| PC pin | Metal2 on the axis track, y from 3.36 to 4.20 um | over the boost PMOS sources in the P band |
+| PC_b pin | Metal2 on the axis track, y from 0.42 to 1.26 um | over the boost NMOS sources in the N band |
+| true and false pins | Metal1, each pair on the two Metal2 tracks that mirror onto each other about the axis | see below |
+| taps | el_tap, two sites: N-tap under VDD and P-tap under VSS, 0.30 um high (Cnt.a + 2 Cnt.c), the whole cell wide | the P-tap's pSD must reach pSD.k (0.25 um2), which one site (0.19 um2) does not |
+| tap reach | 20 um | every diffusion within min(LU.a, LU.b) of both ties, so taps in a row are at most 40 um apart and OpenROAD's `tapcell -distance` is 20 |
+
+The PDK gives pSD no paintable layer in Magic. Magic makes it from the P-diffusion and the P-taps when it writes GDS, so the template fixes where P-diffusion may lie instead of drawing a pSD edge. The bands keep the made pSD clear of the taps in this row and in the flipped rows that share its rails, and keep two cells' pSD either merged or pSD.b apart across a cell side. The P-tap and N-tap sit across the cell edges like the rails, so flipped rows share them.
+
+Every cell draws its NWell from the fixed edge to its top edge. el_tap grows its NWell by NW.e past the N-tap, also sideways into its neighbours, where it merges with their NWell because all cells use the same edge.
+
+The NWell edge leaves the N band wider than the P band because a BBL cell has two PMOS devices against nine NMOS devices in the buffer. The CMOS cells fit a 1.2 um PMOS in the P band.
+
+## Axis crossings and the height
+
+A BBL cell is mirror symmetric about a vertical axis. Following design review R2, the devices gated by true data go to the left half and their images to the right, and a device that the mirror maps onto itself is drawn as two fingers, one each side. A net with terminals on both halves must cross the axis. Gate nets of self-mirrored devices (PC_b, S, S_N, S0, S1 and their complements) cross on poly, and PC crosses on Metal2. Every other crossing net needs its own Metal1 track at the axis.
+
+We counted the crossings from the fully connected networks of the architecture. In those networks every internal node conducts to both outputs, so the mirror maps each internal node onto itself and the node appears on both halves.
+
+| cell | Metal1 crossings | nets |
+|---|---|---|
+| el_bbl_buf_x1 | 4 | Y, Y_N, VE, VF |
+| el_bbl_buf_x2 | 4 | as el_bbl_buf_x1 |
+| el_bbl_mux2_x1 | 8 | Y, Y_N, VE, VF, a, b, c, d |
+| el_bbl_mux2_x2 | 8 | as el_bbl_mux2_x1 |
+| el_bbl_mux4_x1 | 16 | Y, Y_N, VE, VF, two nodes under S1 and four under S0 in each network |
+| el_cvt_tbuf_x1, el_inv_x1, el_tbuf_x2, el_buf_x1, el_tie, el_tap, el_fill1, el_fill2 | 0 | single-rail or no devices, no axis |
+
+The design review counted ten crossings for the mux4, for networks in which the internal nodes were not shared by both outputs. The fully connected networks of R12 raise that to sixteen.
+
+A cell of n Metal1 pitches has n - 1 inner tracks. Two of them are taken at the axis by the Via1 landings of the PC and PC_b pins, so n - 3 tracks are free for crossings.
+
+| height | pitches | free tracks | fits |
+|---|---|---|---|
+| 3.78 um | 9 | 6 | buffers only |
+| 4.62 um | 11 | 8 | buffers and mux2 |
+| 7.98 um | 19 | 16 | every cell |
+
+We chose 4.62 um. el_bbl_mux2_x1 is the central cell and the data-independence target, and at this height its eight crossings fill the free tracks exactly, with none to spare. A frame of 7.98 um for the one mux4 would more than double the area of every other cell.
+
+Notes:
+- el_bbl_mux4_x1 does not fit. It stays on the pending list until its frame is decided when it is drawn (Metal3 crossings over the cell or a double-height cell are the options we see).
+- Output isolation devices, which the second review proposes against the boost-phase path (doc/design_review.rst), add YE and YE_N to every BBL cell's crossings. The mux2 would then need ten, and the height would rise to 13 pitches (5.46 um). The sizing study decides on them. Because every layout is generated, a height change is one number in tech/template.tcl.
+- A mirrored pair of pins cannot sit on adjacent tracks, because the axis track lies between any two tracks that mirror onto each other. The innermost pair sits one track either side of the axis, 0.96 um apart.
