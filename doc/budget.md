@@ -1,0 +1,37 @@
+# CI budget
+
+CI must end within 60 minutes on a two-core machine, of which we keep 15 minutes as margin. The two-core column binds, because a pool as wide as the core count runs four times as long on two cores as on eight.
+
+## Measured
+
+Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The two-core run prefixed the command with `taskset -c 0,1`.
+
+| landing | cells | 8 cores | 2 cores |
+|---|---|---|---|
+| el_tap, rule reader and template | 1 | 28 s | 34 s |
+
+Stages of the two-core run, timed one by one in the same clone with `taskset -c 0,1`:
+
+| stage | time |
+|---|---|
+| apt-get install of tcl8.6, tcllib, make, patch, rsync (already installed) | 3 s |
+| `make` (netlist export, synthesis, site LEF) | 1 s |
+| unit tests | 1 s |
+| `signoff run` whole, with the one planted fault | 32 s |
+
+The clone outside the project's parent folder has no locked copy beside it, so its lock check was N/A. CI runs with the copy beside it.
+
+## Plan
+
+The architecture's estimates for the whole library, until a landing measures them:
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| tool install and unit tests | 2 min | 2 min |
+| netlist export and synthesis of 14 cells | 1 min | 2 min |
+| signoff extract | 1 min | 1 min |
+| characterisation, tt and ss | 3 min | 12 min |
+| block place, route and GDS | 3 min | 6 min |
+| signoff run, checks and benches | 5 min | 15 min |
+| signoff faults | 2 min | 7 min |
+| total | 17 min | 45 min |
