@@ -98,8 +98,8 @@ These cases were found by reading the plan. Each was tried with the shortest sim
    * - S2
      - After standby, the clock that rises first boosts gates that never evaluated, so they latch a value set by mismatch. It passes down the pipeline and the converter stores it as valid, so Z changes at random.
      - serious
-     - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives.
-     - bbl_chain with a stop and restart, once with PC first and once with PC_b first; not built yet (brief:proof:restart). Not simulated yet, because no gate is sized.
+     - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives. Raising PC_b first does not cure it alone, because a gate whose driver has not boosted yet still sees both input rails low.
+     - bbl_chain with a stop and restart, once with PC first and once with PC_b first; not built yet (brief:proof:restart). Probe of an untuned buffer at tt: restarted with PC first and A = A_N = 0, a symmetric cell stays at 0.585 V on both outputs, 1 fF on one output or a 2% wider boost PMOS decides the value, and a 1 mV input offset does not.
    * - S3
      - An N gate drives a P gate. In the register model the driver's outputs return to zero on the same event at which the P gate samples, so a legal event order samples 0. The Icarus probe latched 0 in every cycle whenever the driver's clock moved first. Output delays hide it only while the driver's fall delay exceeds the clock skew.
      - serious

@@ -1,6 +1,6 @@
-# Boost-phase path and phase-race probes
+# Probes for the second review
 
-These probes settle two review cases before the cells exist. Case 1 runs a hand-written schematic-level netlist of el_bbl_mux2_x1 in ngspice, and case 3 runs two behavioural buffer models in Icarus Verilog. Nothing here is part of the build.
+These probes settle three cases of the second review before the cells exist. Case 1 runs a schematic-level netlist of el_bbl_mux2_x1 in ngspice, case 2 one of el_bbl_buf_x1, and case 3 runs two behavioural buffer models in Icarus Verilog. The netlists are written out in the decks, not exported from xschem, and every width is untuned. Nothing here is part of the build.
 
 ## Case 1: path from Y to Y_N through the evaluation networks during boost
 
@@ -71,6 +71,50 @@ The isolation devices reduce every case to leakage, 0.29 to 0.30 nA from PC and 
 | path PC to PC_b, gated cell, full-swing data and select | 0.55 to 0.72 nA | leakage |
 | data spread over 1 ns, gated cell | 0.00005 fC (select full swing), 0.15 to 0.36 fC (select between rails) | a quarter of the 1.3 fC budget at worst |
 | path PC to PC_b, isolated cell, every case | 0.29 to 0.30 nA | fix works |
+
+## Case 2: restart from standby with PC rising first
+
+### Netlist
+
+buf_restart.cir holds three copies of el_bbl_buf_x1 with the eleven devices of the architecture. Every device is w=0.5u l=0.13u, PMOS bulks are on VDD and NMOS bulks on VSS, and each output carries 4.5 fF, the load of the charge probe. The corner is mos_tt at 1.2 V and 25 C.
+
+Every run starts in standby, with PC and PC_b at 0 V and Y, Y_N, VE and VF set to 0 V by .ic.
+
+- The restart cell keeps PC_b at 0 V and both inputs at 0 V, as they are when the driver is in standby. PC ramps from 0 to 1.2 V between 1 ns and 1.5 ns.
+- The two cycle cells get full-swing data (A = 1.2 V and A = 0). PC_b rises to 1.2 V by 0.5 ns and the cells evaluate until 1 ns. PC_b then falls while PC rises, both between 1 ns and 1.5 ns.
+
+The boost phase ends at 2 ns, half a period at 500 MHz after PC starts to rise, and Y and Y_N are read there. The restart cell is run seven times, once symmetric and then with one asymmetry at a time in each sense: 1 mV on A or on A_N, 1 fF extra on Y or on Y_N, and one boost PMOS 2% wider (0.51 um). The cycle cells are read from the symmetric run.
+
+Run:
+
+    run=$(mktemp -d)
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit doc/probes/buf_restart.cir $run
+    cd $run && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b buf_restart.cir | grep -E 'RESTART|CYCLE'
+
+### Results
+
+| restart cell | Y, Y_N at end of PC ramp | Y, Y_N at end of boost | Y - Y_N at end of boost | latched |
+|---|---|---|---|---|
+| symmetric | 0.461 V, 0.461 V | 0.585 V, 0.585 V | +25 pV | none, metastable |
+| A at 1 mV | 0.461 V, 0.461 V | 0.585 V, 0.585 V | +9.8 nV | none |
+| A_N at 1 mV | 0.461 V, 0.461 V | 0.585 V, 0.585 V | -9.8 nV | none |
+| 1 fF extra on Y | 0.381 V, 0.528 V | 0 V, 1.200 V | -1.200 V | 0 |
+| 1 fF extra on Y_N | 0.528 V, 0.381 V | 1.200 V, 0 V | +1.200 V | 1 |
+| true boost PMOS 2% wider | 0.471 V, 0.454 V | 1.1997 V, 30 uV | +1.1997 V | 1 |
+| false boost PMOS 2% wider | 0.454 V, 0.471 V | 30 uV, 1.1997 V | -1.1997 V | 0 |
+
+| cycle cell | Y, Y_N at end of evaluation | Y, Y_N at end of boost | latched |
+|---|---|---|---|
+| A = 1.2 V, A_N = 0 | 0.230 V, 0.139 V | 1.1996 V, 2.6 uV | 1 |
+| A = 0, A_N = 1.2 V | 0.139 V, 0.230 V | 2.6 uV, 1.1996 V | 0 |
+
+When PC rises first, both boost PMOS have their gates at 0 V and charge Y and Y_N together. Header, footer, bridge and evaluation devices are all off, so nothing in the cell separates the outputs. The symmetric cell stays on the metastable point for the whole boost phase and ends it with both outputs at 0.585 V, so the next gate sees both rails of its input near mid-rail.
+
+An input offset hardly separates them. Each input gates one evaluation device on each output (A drives the true pull-up and the false pull-down), and with the header and footer off VE and VF float near 0 V, so 1 mV on one input loads both outputs almost equally. It leaves 10 nV between them at the end of the boost, in the data's sense. With PC held high past the phase (tran stop at 4n) the 1 mV cases reach 0.6 V of difference at 3.3 ns and the symmetric one at 3.7 ns, in the sense of its 25 pV residue.
+
+Asymmetry on the output nodes decides the value during the ramp. With 1 fF extra (a fifth of the load) the heavier output rises more slowly and ends low, and with a 2% wider boost PMOS the output that it charges ends high. Both latch to full swing well before the end of the boost.
+
+The claim holds. After standby with PC first, the buffer latches a value set by output capacitance or boost PMOS mismatch, or stays at mid-rail through the boost when those match. The input pair takes no part. With PC_b first the same cell evaluates 91 mV of difference and latches the data to 1.1996 V and 2.6 uV.
 
 ## Case 3: the register model samples its driver's return to zero
 
