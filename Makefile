@@ -6,17 +6,19 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := el_tap
+CELLS := el_tap el_inv_x1
+LOGIC_CELLS := el_inv_x1
 SOURCES := tech/rules.tcl tech/rule_exceptions.tcl tech/template.tcl $(wildcard synth/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/mag/%.mag)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 SITE := build/tech/el_site.lef
 
 .PHONY: all views test check signoff clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(LAYOUTS) $(SITE)
+all: $(NETLISTS) $(LAYOUTS) $(MODELS) $(SITE)
 
 # NETLISTS
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -26,11 +28,22 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # LAYOUTS
-# One Magic run writes both the .mag and the LEF of a cell.
+# One Magic run writes the .mag, the LEF and Magic's GDS of a cell. The
+# signed-off GDS is Magic's with the template's pSD band added.
 build/mag/%.mag: build/netlist/%.spice $(SOURCES)
-	@mkdir -p $(@D) build/lef
+	@mkdir -p $(@D) build/lef build/gds
 	EL_CELL=$* $(MAGIC) synth/synth.tcl </dev/null >build/mag/$*.log 2>&1 \
 	    || { cat build/mag/$*.log; exit 1; }
+
+build/gds/%.gds: build/mag/%.mag synth/psd_band.py
+	klayout -b -r synth/psd_band.py -rd source=build/gds/$*.magic.gds \
+	    -rd band=build/gds/$*.band -rd target=$@
+
+# MODELS
+# Functional Verilog until the characteriser writes it from Liberty.
+build/verilog/%.v: cells/%.v
+	@mkdir -p $(@D)
+	cp $< $@
 
 $(SITE): tech/site.tcl tech/template.tcl tech/rules.tcl tech/rule_exceptions.tcl
 	@mkdir -p $(@D)
@@ -39,6 +52,7 @@ $(SITE): tech/site.tcl tech/template.tcl tech/rules.tcl tech/rule_exceptions.tcl
 # COMMITTED VIEWS
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(MODELS) verilog/
 	cp $(SITE) tech/el_site.lef
 
 test:

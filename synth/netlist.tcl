@@ -87,3 +87,85 @@ proc netlist::device {path number words} {
     set nodes [lrange $nodes 0 end-1]
     return [dict create name [lindex $words 0] model $model nodes $nodes params $params]
 }
+
+# SPICE number with an optional scale suffix.
+proc netlist::number {params key {default ""}} {
+    if {![dict exists $params $key]} {
+        if {$default eq ""} {
+            return -code error "netlist: parameter $key is missing"
+        }
+        return $default
+    }
+    set text [string tolower [dict get $params $key]]
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        return -code error "netlist: $key=[dict get $params $key] is not a number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales $suffix]}]
+    }
+    return [expr {double($value)}]
+}
+
+# MODELS AND CONNECTIVITY
+# Pins of each known model, in netlist order.
+namespace eval netlist {
+    variable models {
+        sg13_lv_nmos {d g s b}
+        sg13_lv_pmos {d g s b}
+        ntap1 {p m}
+        ptap1 {p m}
+    }
+}
+
+proc netlist::check {netlist required} {
+    variable models
+    set cell [dict get $netlist cell]
+    set ports [dict get $netlist ports]
+    foreach port $required {
+        if {$port ni $ports} {
+            return -code error "netlist: $cell has no port $port"
+        }
+    }
+
+    set uses {}
+    foreach device [dict get $netlist devices] {
+        set name [dict get $device name]
+        set model [dict get $device model]
+        if {![dict exists $models $model]} {
+            return -code error "netlist: $cell $name uses the unknown model $model"
+        }
+        set pins [dict get $models $model]
+        if {[llength [dict get $device nodes]] != [llength $pins]} {
+            return -code error "netlist: $cell $name has [llength [dict get $device nodes]] nodes, $model takes [llength $pins]"
+        }
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            foreach key {w l} {
+                if {[number [dict get $device params] $key] <= 0} {
+                    return -code error "netlist: $cell $name has no positive $key"
+                }
+            }
+        }
+        foreach pin $pins node [dict get $device nodes] {
+            dict lappend uses $node [list $name $pin]
+        }
+    }
+
+    # a gate must be driven by a port or by a source or drain
+    dict for {node list} $uses {
+        set driven [expr {$node in $ports}]
+        foreach use $list {
+            if {[lindex $use 1] in {d s p m}} {
+                set driven 1
+            }
+        }
+        if {!$driven} {
+            return -code error "netlist: $cell gate net $node of [lindex $list 0 0] floats"
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $uses $port]} {
+            return -code error "netlist: $cell port $port reaches no device"
+        }
+    }
+}

@@ -14,7 +14,7 @@ proc tap::draw {frame rules netlist} {
     }
 
     set sites [expr {round([dict get $frame tap_width] / [dict get $frame site_width])}]
-    set width [frame::draw $frame $sites]
+    set width [frame::draw $frame $sites $netlist]
     set height [dict get $frame height]
     set half [dict get $frame tap_half]
     set size [rules::get $rules Cnt_a]
@@ -22,12 +22,10 @@ proc tap::draw {frame rules netlist} {
     set enclosure [rules::get $rules Cnt_c]
 
     # N-TAP
-    paint::rect ntap 0 [expr {$height - $half}] $width [expr {$height + $half}]
-    paint::cuts ntapc $enclosure [expr {$width - $enclosure}] $height $size $space
-    paint::rect nwell [expr {-[dict get $frame nwell_tap_side]}] [dict get $frame nwell_bottom] \
-        [expr {$width + [dict get $frame nwell_tap_side]}] [dict get $frame nwell_tap_top]
+    paint::rect nsd 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    paint::cuts nsc $enclosure [expr {$width - $enclosure}] $height $size $space
 
     # P-TAP
-    paint::rect ptap 0 [expr {-$half}] $width $half
-    paint::cuts ptapc $enclosure [expr {$width - $enclosure}] 0 $size $space
+    paint::rect psd 0 [expr {-$half}] $width $half
+    paint::cuts psc $enclosure [expr {$width - $enclosure}] 0 $size $space
 }

@@ -39,6 +39,8 @@ namespace eval rules {
         pSD_d1
         pSD_j
         pSD_k
+        pSD_i
+        Act_c
         Mn_a
         Mn_b
         V1_a

@@ -36,7 +36,7 @@ proc template::derive {rules} {
     variable pcb_tracks
 
     foreach name {M1_a M1_b M1_e_w Mn_a Mn_b V1_a V1_b V1_c Cnt_a Cnt_b Cnt_c
-                  Act_a Act_b Act_d NW_c NW_d NW_e pSD_b pSD_c pSD_c1 pSD_d pSD_d1 pSD_j pSD_k
+                  Act_a Act_b Act_d NW_c NW_d NW_e pSD_a pSD_b pSD_c pSD_c1 pSD_d pSD_d1 pSD_i pSD_j pSD_k
                   LU_a LU_b} {
         set $name [rules::get $rules $name]
     }
@@ -74,26 +74,33 @@ proc template::derive {rules} {
     set tap_reach [expr {min($LU_a, $LU_b)}]
 
     # WELLS
-    # Every cell draws the NWell from the same edge to the top rail. el_tap
-    # also grows it by NW.e round its N-tap, which merges with the neighbours.
+    # Every cell draws the NWell from the same edge, grown past the sides and
+    # the top rail by what el_tap's N-tap and a P-diffusion at the side need.
     set nwell_bottom [expr {$nwell_tracks * $m1_pitch}]
     set nwell_top $height
     set nwell_tap_top [expr {$height + $tap_half + $NW_e}]
-    set nwell_tap_side $NW_e
+    set nwell_side [expr {max($NW_e, $NW_c - [ceil [expr {$Act_b / 2}] $grid])}]
 
-    # DIFFUSION BANDS
-    # Magic makes pSD from the P-diffusion, so no implant edge is drawn.
-    # The bands keep the made pSD off the taps of this row and of the
-    # flipped rows that share its rails, and pSD.b apart across a cell side.
+    # DIFFUSION BANDS AND PSD
+    # Magic makes pSD round each P-diffusion, which leaves notches and gaps
+    # between abutted cells. Every cell therefore also carries one pSD band
+    # across its whole width, added to its GDS after Magic, and all its
+    # P-diffusion lies far enough inside the band that Magic's pSD does too.
+    # The band clears the N-taps of this row and of the flipped row that
+    # shares the rail by pSD.d1.
+    set psd_top [expr {$height - $tap_half - $pSD_d1}]
     set pdiff_bottom [expr {$nwell_bottom + $NW_c}]
-    set pdiff_top [expr {$height - $tap_half - $pSD_d1 - $pSD_c}]
-    set pdiff_side [ceil [expr {$pSD_b / 2 + $pSD_c}] $grid]
+    set psd_bottom [expr {$pdiff_bottom - $pSD_i}]
+    set pdiff_top [expr {$psd_top - $pSD_i}]
+    set diff_side [ceil [expr {$Act_b / 2}] $grid]
+    set psd_side [expr {$pSD_c - $diff_side}]
     set ndiff_bottom [expr {$tap_half + $pSD_c1 + $pSD_d}]
     set ngate_bottom [expr {$tap_half + $pSD_c1 + $pSD_j}]
     set ndiff_top [expr {$nwell_bottom - $NW_d}]
-    set diff_side [ceil [expr {$Act_b / 2}] $grid]
     require {$pdiff_top - $pdiff_bottom >= $Act_a} "no room for P-diffusion"
     require {$ndiff_top - $ngate_bottom >= $Act_a} "no room for N-diffusion"
+    require {$psd_top - $psd_bottom >= $pSD_a} "pSD band is below pSD.a"
+    require {$psd_bottom - $ndiff_top >= $pSD_j} "pSD band is closer than pSD.j to the N band"
 
     # AXIS PINS
     # PC and PC_b are Metal2 on the axis track of a BBL cell, which is an
@@ -106,8 +113,8 @@ proc template::derive {rules} {
     set frame [dict create]
     foreach name {grid m1_pitch m2_pitch tracks site_width height rail_width rail_half
                   tap_height tap_half tap_width tap_reach nwell_bottom nwell_top nwell_tap_top
-                  nwell_tap_side pdiff_bottom pdiff_top pdiff_side ndiff_bottom ngate_bottom
-                  ndiff_top diff_side pc_span pcb_span} {
+                  nwell_side pdiff_bottom pdiff_top psd_bottom psd_top psd_side
+                  ndiff_bottom ngate_bottom ndiff_top diff_side pc_span pcb_span} {
         dict set frame $name [set $name]
     }
     return $frame

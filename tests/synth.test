@@ -75,7 +75,7 @@ test tap-1.1 {el_tap draws two contacts a tap at Cnt.b} -setup {
     set drawn {}
 } -body {
     tap::draw $frame $rules [netlist::read [file join $cases el_tap.spice]]
-    list [llength [cuts_of ntapc]] [llength [cuts_of ptapc]] [cuts_of ntap]
+    list [llength [cuts_of nsc]] [llength [cuts_of psc]] [cuts_of nsd]
 } -result {2 2 {{0.000 4.470 0.960 4.770}}}
 
 test tap-1.2 {an N-tap tied to VSS is refused} -body {

@@ -23,11 +23,12 @@ test template-1.2 {rail is not wide metal} -body {
 } -result 1
 
 test template-1.3 {frame numbers as worked in doc/template.md} -body {
-    lmap name {height site_width rail_width nwell_bottom pdiff_bottom pdiff_top pdiff_side
-               ndiff_bottom ngate_bottom ndiff_top diff_side tap_width tap_reach} {
+    lmap name {height site_width rail_width nwell_bottom nwell_side pdiff_bottom pdiff_top
+               psd_bottom psd_top psd_side ndiff_bottom ngate_bottom ndiff_top diff_side
+               tap_width tap_reach} {
         format %.3f [dict get $frame $name]
     }
-} -result {4.620 0.480 0.300 2.730 3.040 4.260 0.335 0.360 0.480 2.420 0.105 0.960 20.000}
+} -result {4.620 0.480 0.300 2.730 0.240 3.040 4.140 2.740 4.440 0.075 0.360 0.480 2.420 0.105 0.960 20.000}
 
 test template-1.4 {every frame value lies on the grid} -body {
     set off {}

@@ -1,0 +1,647 @@
+namespace eval cmos {
+    variable supplies {n VSS p VDD}
+}
+
+# FINGERS
+# Every transistor becomes ng * m fingers of one gate each.
+proc cmos::fingers {netlist} {
+    set fingers {}
+    foreach device [dict get $netlist devices] {
+        set model [dict get $device model]
+        if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
+            return -code error "cmos: [dict get $device name] is a $model, not a transistor of a CMOS cell"
+        }
+        lassign [dict get $device nodes] drain gate source bulk
+        set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+        set params [dict get $device params]
+        set count [expr {[netlist::number $params ng 1] * [netlist::number $params m 1]}]
+        set width [expr {[netlist::number $params w] * 1e6 / [netlist::number $params ng 1]}]
+        set length [expr {[netlist::number $params l] * 1e6}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend fingers [dict create name [dict get $device name].$index type $type \
+                gate $gate left $source right $drain width $width length $length bulk $bulk]
+        }
+    }
+    return $fingers
+}
+
+# COLUMNS
+# A column is one gate net with at most one N and one P finger, so that the
+# two share a poly line. The search orders the columns and flips each
+# finger to share as much diffusion as it can.
+proc cmos::columns {fingers} {
+    set columns {}
+    set gates [lsort -unique [lmap finger $fingers {dict get $finger gate}]]
+    foreach gate $gates {
+        set n {}
+        set p {}
+        foreach finger $fingers {
+            if {[dict get $finger gate] ne $gate} continue
+            lappend [dict get $finger type] $finger
+        }
+        set count [expr {max([llength $n], [llength $p])}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend columns [dict create gate $gate n [lindex $n $index] p [lindex $p $index]]
+        }
+    }
+    return $columns
+}
+
+proc cmos::flip {finger} {
+    if {$finger eq ""} {
+        return ""
+    }
+    set left [dict get $finger left]
+    dict set finger left [dict get $finger right]
+    dict set finger right $left
+    return $finger
+}
+
+# Breaks between neighbouring columns, in both rows, for a finished order.
+proc cmos::breaks {order} {
+    set count 0
+    foreach type {n p} {
+        set previous ""
+        foreach column $order {
+            set finger [dict get $column $type]
+            if {$finger eq ""} {
+                if {$previous ne ""} {
+                    incr count
+                }
+                set previous ""
+                continue
+            }
+            if {$previous ne "" && [dict get $previous right] ne [dict get $finger left]} {
+                incr count
+            }
+            set previous $finger
+        }
+    }
+    return $count
+}
+
+proc cmos::order {columns} {
+    if {[llength $columns] > 8} {
+        return -code error "cmos: [llength $columns] gate columns are more than the search takes"
+    }
+    set best ""
+    set best_cost 1e9
+    search $columns {} best best_cost
+    return $best
+}
+
+proc cmos::search {left placed bestVar costVar} {
+    upvar 1 $bestVar best $costVar best_cost
+    set cost [breaks $placed]
+    if {$cost >= $best_cost} {
+        return
+    }
+    if {![llength $left]} {
+        set best $placed
+        set best_cost $cost
+        return
+    }
+    for {set index 0} {$index < [llength $left]} {incr index} {
+        set column [lindex $left $index]
+        set rest [lreplace $left $index $index]
+        foreach flip_n {0 1} {
+            foreach flip_p {0 1} {
+                set candidate $column
+                if {$flip_n} {dict set candidate n [flip [dict get $column n]]}
+                if {$flip_p} {dict set candidate p [flip [dict get $column p]]}
+                search $rest [linsert $placed end $candidate] best best_cost
+            }
+        }
+    }
+}
+
+# GEOMETRY
+proc cmos::end_extension {rules} {
+    expr {[rules::get $rules Cnt_f] + [rules::get $rules Cnt_a] + [rules::get $rules Cnt_c]}
+}
+
+# A diffusion net needs a contact unless it only joins two fingers in series.
+proc cmos::contacted {netlist fingers net} {
+    if {$net in [dict get $netlist ports]} {
+        return 1
+    }
+    set ends 0
+    foreach finger $fingers {
+        if {[dict get $finger gate] eq $net} {
+            return 1
+        }
+        foreach side {left right} {
+            if {[dict get $finger $side] eq $net} {
+                incr ends
+            }
+        }
+    }
+    return [expr {$ends > 2}]
+}
+
+# Gate x of each column, from the left edge of the first diffusion.
+proc cmos::place {order rules netlist fingers} {
+    set gate_space [rules::get $rules Gat_b]
+    set cut [rules::get $rules Cnt_a]
+    set cut_gate [rules::get $rules Cnt_f]
+    set diff_space [rules::get $rules Act_b]
+    set extension [end_extension $rules]
+
+    set xs {}
+    set previous ""
+    foreach column $order {
+        set length [column_length $column]
+        if {$previous eq ""} {
+            lappend xs [expr {$extension + $length / 2}]
+            set previous $column
+            continue
+        }
+        set half [expr {([column_length $previous] + $length) / 2}]
+        set pitch [expr {$half + $gate_space}]
+        foreach type {n p} {
+            set before [dict get $previous $type]
+            set after [dict get $column $type]
+            if {$before eq "" || $after eq ""} {
+                continue
+            }
+            if {[dict get $before right] ne [dict get $after left]} {
+                set need [expr {$half + 2 * $extension + $diff_space}]
+            } elseif {[contacted $netlist $fingers [dict get $after left]]} {
+                set need [expr {$half + 2 * $cut_gate + $cut}]
+            } else {
+                set need [expr {$half + $gate_space}]
+            }
+            set pitch [expr {max($pitch, $need)}]
+        }
+        lappend xs [expr {[lindex $xs end] + $pitch}]
+        set previous $column
+    }
+    return $xs
+}
+
+proc cmos::column_length {column} {
+    set length 0
+    foreach type {n p} {
+        set finger [dict get $column $type]
+        if {$finger ne ""} {
+            set length [expr {max($length, [dict get $finger length])}]
+        }
+    }
+    return $length
+}
+
+# Diffusion rows: runs of neighbouring fingers that share a net, each with the
+# nets and x of its source and drain regions.
+proc cmos::runs {order xs type} {
+    set runs {}
+    set run {}
+    foreach column $order x $xs {
+        set finger [dict get $column $type]
+        if {$finger eq ""} {
+            if {[llength $run]} {lappend runs $run}
+            set run {}
+            continue
+        }
+        if {[llength $run] && [dict get [lindex $run end 0] right] ne [dict get $finger left]} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run [list $finger $x]
+    }
+    if {[llength $run]} {
+        lappend runs $run
+    }
+    return $runs
+}
+
+# DRAWING
+proc cmos::draw {frame rules netlist} {
+    variable pins
+    set built [layout $frame $rules $netlist]
+    frame::draw $frame [dict get $built sites] $netlist
+    shapes::paint [dict get $built layout]
+    label_pins [dict get $built layout] [dict get $built pins] $netlist
+    return [dict get $built width]
+}
+
+# Shapes, pins and width of a cell, before anything is painted.
+proc cmos::layout {frame rules netlist} {
+    variable supplies
+    variable pins {}
+    set fingers [fingers $netlist]
+    set order [order [columns $fingers]]
+    set xs [place $order $rules $netlist $fingers]
+
+    set cut [rules::get $rules Cnt_a]
+    set cut_space [rules::get $rules Cnt_b]
+    set cut_diff [rules::get $rules Cnt_c]
+    set cut_gate [rules::get $rules Cnt_f]
+    set cut_poly [rules::get $rules Cnt_d]
+    set cut_to_diff [rules::get $rules Cnt_e]
+    set endcap [rules::get $rules Gat_c]
+    set m1_space [rules::get $rules M1_b]
+    set m1_cover [rules::get $rules M1_c1]
+    set poly_space [rules::get $rules Gat_b]
+    set poly_diff [rules::get $rules Gat_d]
+    set extension [end_extension $rules]
+    set diff_side [dict get $frame diff_side]
+    set site [dict get $frame site_width]
+
+    # CELL WIDTH
+    # Content is centred in a whole number of sites.
+    set first [expr {[lindex $xs 0] - [column_length [lindex $order 0]] / 2 - $extension}]
+    set last [expr {[lindex $xs end] + [column_length [lindex $order end]] / 2 + $extension}]
+    set content [expr {$last - $first + 2 * $diff_side}]
+    set sites [expr {int(ceil($content / $site - 1e-6))}]
+    set width [expr {$sites * $site}]
+    set shift [template::floor [expr {($width - ($last - $first)) / 2 - $first}] [dict get $frame grid]]
+    set xs [lmap x $xs {expr {$x + $shift}}]
+
+    set layout [shapes::new]
+    set terminals {}
+
+    # DIFFUSION, GATES AND CONTACTS
+    foreach type {n p} {
+        foreach run [runs $order $xs $type] {
+            # A finger that is wider than its neighbour stops Gat.d short of the
+            # neighbour's gate, whose poly runs on past the narrower diffusion.
+            for {set index 0} {$index < [llength $run]} {incr index} {
+                lassign [lindex $run $index] finger x
+                set own [dict get $finger width]
+                set half [expr {[dict get $finger length] / 2}]
+                lassign [row_span $frame $type $own] y0 y1
+                set x0 [expr {$x - $half - $extension}]
+                set x1 [expr {$x + $half + $extension}]
+                if {$index > 0} {
+                    lassign [lindex $run [expr {$index - 1}]] before x_before
+                    set x0 [expr {$x_before + [dict get $before length] / 2}]
+                    if {[dict get $before width] < $own - 1e-6} {
+                        set x0 [expr {$x0 + $poly_diff}]
+                    }
+                }
+                if {$index < [llength $run] - 1} {
+                    lassign [lindex $run [expr {$index + 1}]] after x_after
+                    set x1 [expr {$x_after - [dict get $after length] / 2}]
+                    if {[dict get $after width] < $own - 1e-6} {
+                        set x1 [expr {$x1 - $poly_diff}]
+                    }
+                }
+                shapes::add layout ${type}diff [dict get $finger left] $x0 $y0 $x1 $y1
+                shapes::add layout poly [dict get $finger gate] [expr {$x - $half}] [expr {$y0 - $endcap}] \
+                    [expr {$x + $half}] [expr {$y1 + $endcap}]
+            }
+
+            # source and drain regions: left end, between fingers, right end
+            set regions {}
+            lassign [lindex $run 0] finger x
+            lappend regions [list [dict get $finger left] \
+                [expr {$x - [dict get $finger length] / 2 - $cut_gate - $cut / 2}] [dict get $finger width]]
+            for {set index 1} {$index < [llength $run]} {incr index} {
+                lassign [lindex $run [expr {$index - 1}]] before x_before
+                lassign [lindex $run $index] after x_after
+                set net [dict get $after left]
+                if {![contacted $netlist $fingers $net]} continue
+                lappend regions [list $net [expr {($x_before + $x_after) / 2}] \
+                    [expr {min([dict get $before width], [dict get $after width])}]]
+            }
+            lassign [lindex $run end] finger x
+            lappend regions [list [dict get $finger right] \
+                [expr {$x + [dict get $finger length] / 2 + $cut_gate + $cut / 2}] [dict get $finger width]]
+
+            foreach region $regions {
+                lassign $region net x height
+                lassign [row_span $frame $type $height] y0 y1
+                set cuts [cut_column [expr {$y0 + $cut_diff}] [expr {$y1 - $cut_diff}] $cut $cut_space [dict get $frame grid]]
+                foreach y $cuts {
+                    shapes::add layout ${type}dc $net [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
+                        [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
+                }
+                set bottom [expr {[lindex $cuts 0] - $cut / 2 - $m1_cover}]
+                set top [expr {[lindex $cuts end] + $cut / 2 + $m1_cover}]
+                shapes::add layout metal1 $net [expr {$x - $cut / 2}] $bottom [expr {$x + $cut / 2}] $top
+                lappend terminals [list $net $type $x $bottom $top]
+            }
+        }
+    }
+
+    # SUPPLY STRAPS
+    set height [dict get $frame height]
+    set routed {}
+    foreach terminal $terminals {
+        lassign $terminal net type x bottom top
+        if {$net ne [dict get $supplies $type]} {
+            if {$net in [dict values $supplies]} {
+                return -code error "cmos: $net reaches a [string toupper $type]MOS source or drain"
+            }
+            continue
+        }
+        if {$type eq "n"} {
+            shapes::add layout metal1 $net [expr {$x - $cut / 2}] 0 [expr {$x + $cut / 2}] $bottom
+        } else {
+            shapes::add layout metal1 $net [expr {$x - $cut / 2}] $top [expr {$x + $cut / 2}] $height
+        }
+    }
+
+    # POLY THROUGH THE CHANNEL
+    foreach column $order x $xs {
+        set n [dict get $column n]
+        set p [dict get $column p]
+        if {$n eq "" || $p eq ""} continue
+        set half [expr {[column_length $column] / 2}]
+        set top [expr {[lindex [row_span $frame n [dict get $n width]] 1] + $endcap}]
+        set bottom [expr {[lindex [row_span $frame p [dict get $p width]] 0] - $endcap}]
+        shapes::add layout poly [dict get $column gate] [expr {$x - $half}] $top [expr {$x + $half}] $bottom
+    }
+
+    # SIGNAL NETS
+    # Least freedom first: nets of sources and drains only, then nets that
+    # also drive a gate, then inputs, whose gate contact can go anywhere.
+    set gated [lsort -unique [lmap column $order {dict get $column gate}]]
+    set drained [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
+    set nets {}
+    foreach group {0 1 2} {
+        foreach net [signal_nets $netlist $fingers] {
+            set kind [expr {$net ni $gated ? 0 : ($net in $drained ? 1 : 2)}]
+            if {$kind == $group} {
+                lappend nets $net
+            }
+        }
+    }
+    foreach net $nets {
+        set ends [lsearch -all -inline -index 0 $terminals $net]
+        set gate_columns {}
+        foreach column $order x $xs {
+            if {[dict get $column gate] eq $net && ([dict get $column n] ne "" || [dict get $column p] ne "")} {
+                lappend gate_columns [list $column $x]
+            }
+        }
+        route_net layout $frame $rules $netlist $net $ends $gate_columns $width
+    }
+
+    return [dict create layout $layout pins $pins sites $sites width $width]
+}
+
+proc cmos::row_span {frame type width} {
+    if {$type eq "n"} {
+        set y0 [dict get $frame ngate_bottom]
+        return [list $y0 [expr {$y0 + $width}]]
+    }
+    set y1 [dict get $frame pdiff_top]
+    return [list [expr {$y1 - $width}] $y1]
+}
+
+# Centres of a column of cuts at minimum pitch, centred between y0 and y1.
+proc cmos::cut_column {y0 y1 size space grid} {
+    set pitch [expr {ceil(($size + $space) / $grid - 1e-6) * $grid}]
+    set space [expr {$pitch - $size}]
+    set count [expr {int(floor(($y1 - $y0 + $space) / $pitch + 1e-6))}]
+    if {$count < 1} {
+        return -code error "cmos: no contact fits in a diffusion [expr {$y1 - $y0}] um high"
+    }
+    set used [expr {$count * $pitch - $space}]
+    set start [expr {round(($y0 + ($y1 - $y0 - $used) / 2 + $size / 2) / $grid) * $grid}]
+    set ys {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend ys [expr {$start + $index * $pitch}]
+    }
+    return $ys
+}
+
+# A pin takes a Via1 with its one-direction cover and meets M1.d.
+proc cmos::pin_size {rules} {
+    set via [rules::get $rules V1_a]
+    set narrow [expr {$via + 2 * [rules::get $rules V1_c]}]
+    set long [expr {$via + 2 * [rules::get $rules V1_c1]}]
+    set long [expr {max($long, [rules::get $rules M1_d] / $narrow)}]
+    return [list $narrow [template::ceil $long 0.005]]
+}
+
+proc cmos::signal_nets {netlist fingers} {
+    variable supplies
+    set nets {}
+    foreach finger $fingers {
+        foreach key {gate left right} {
+            set net [dict get $finger $key]
+            if {$net ni [dict values $supplies] && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return [lsort $nets]
+}
+
+# ROUTING
+# Keep-outs from the cell sides, so that abutted cells keep their spacing.
+proc cmos::inside {box width layer rules} {
+    lassign $box x0 y0 x1 y1
+    set keep [expr {($layer eq "metal1" ? [rules::get $rules M1_b] : [rules::get $rules Gat_b]) / 2}]
+    expr {$x0 >= $keep - 1e-6 && $x1 <= $width - $keep + 1e-6}
+}
+
+proc cmos::clear {layout net shapes width rules} {
+    set m1_space [rules::get $rules M1_b]
+    set poly_space [rules::get $rules Gat_b]
+    set poly_diff [expr {max([rules::get $rules Gat_d], [rules::get $rules Cnt_e] - [rules::get $rules Cnt_d])}]
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        set box [list $x0 $y0 $x1 $y1]
+        if {![inside $box $width $layer $rules]} {
+            return 0
+        }
+        if {$layer eq "metal1"} {
+            if {[llength [shapes::conflicts $layout metal1 $net $box $m1_space]]} {return 0}
+        } else {
+            if {[llength [shapes::conflicts $layout poly $net $box $poly_space]]} {return 0}
+            foreach diff {ndiff pdiff} {
+                # a pad over or beside diffusion of any net would form or touch a gate
+                if {[llength [shapes::conflicts $layout $diff "" $box $poly_diff]]} {return 0}
+            }
+        }
+    }
+    return 1
+}
+
+# Channel between the N and P diffusion, where gate contacts and trunks go.
+proc cmos::channel {layout} {
+    set low 0
+    set high 1e9
+    foreach shape $layout {
+        lassign $shape layer net x0 y0 x1 y1
+        if {$layer eq "ndiff"} {set low [expr {max($low, $y1)}]}
+        if {$layer eq "pdiff"} {set high [expr {min($high, $y0)}]}
+    }
+    return [list $low $high]
+}
+
+# Offsets 0, +g, -g, +2g ... up to limit.
+proc cmos::steps {limit grid} {
+    set values {0.0}
+    for {set k 1} {$k * $grid <= $limit + 1e-9} {incr k} {
+        lappend values [expr {$k * $grid}] [expr {-$k * $grid}]
+    }
+    return $values
+}
+
+# Shapes of a gate contact at (cx, cy) for a gate column at x.
+proc cmos::gate_contact {rules x half cx cy pin} {
+    set cut [rules::get $rules Cnt_a]
+    set pad [expr {$cut / 2 + [rules::get $rules Cnt_d]}]
+    lassign $pin narrow long
+    return [list \
+        [list poly [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]] \
+        [list poly [expr {min($x - $half, $cx - $pad)}] [expr {$cy - $pad}] \
+            [expr {max($x + $half, $cx + $pad)}] [expr {$cy + $pad}]] \
+        [list metal1 [expr {$cx - $narrow / 2}] [expr {$cy - $long / 2}] \
+            [expr {$cx + $narrow / 2}] [expr {$cy + $long / 2}]] \
+        [list pc [expr {$cx - $cut / 2}] [expr {$cy - $cut / 2}] [expr {$cx + $cut / 2}] [expr {$cy + $cut / 2}]]]
+}
+
+proc cmos::commit {layoutVar net candidate} {
+    upvar 1 $layoutVar layout
+    foreach shape $candidate {
+        shapes::add layout {*}[linsert $shape 1 $net]
+    }
+}
+
+proc cmos::route_net {layoutVar frame rules netlist net ends gate_columns width} {
+    upvar 1 $layoutVar layout
+    variable pins
+    set grid [dict get $frame grid]
+    set cut [rules::get $rules Cnt_a]
+    set cut_to_diff [rules::get $rules Cnt_e]
+    set strap [expr {[rules::get $rules M1_a] / 2}]
+    set pin [pin_size $rules]
+    lassign $pin pin_narrow pin_long
+    set port [expr {$net in [dict get $netlist ports]}]
+    lassign [channel $layout] low high
+    set middle [expr {($low + $high) / 2}]
+    set reach [dict get $frame m1_pitch]
+
+    if {![llength $ends] && !$port} {
+        return
+    }
+
+    # POLY BAR
+    # Gates of one net are joined by a poly bar across the channel, which
+    # passes under Metal1 straps, so the net needs one gate contact.
+    if {[llength $gate_columns] > 1} {
+        set half [expr {[column_length [lindex $gate_columns 0 0]] / 2}]
+        set x0 [expr {[lindex $gate_columns 0 1] - $half}]
+        set x1 [expr {[lindex $gate_columns end 1] + $half}]
+        foreach dy [steps [expr {($high - $low) / 2}] $grid] {
+            set y [template::floor [expr {$middle + $dy}] $grid]
+            set bar [list poly $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
+            if {[lindex $bar 2] < $low || [lindex $bar 4] > $high} continue
+            if {![clear $layout $net [list $bar] $width $rules]} continue
+            commit layout $net [list $bar]
+            set gate_columns [lrange $gate_columns 0 0]
+            break
+        }
+    }
+    if {[llength $gate_columns] > 1} {
+        return -code error "cmos: the gates of $net cannot be joined in poly"
+    }
+
+    # CANDIDATE ROWS
+    # A gate contact sits in the channel, clear of the diffusion by Cnt.e.
+    set lowest [expr {$low + $cut_to_diff + $cut / 2}]
+    set highest [expr {$high - $cut_to_diff - $cut / 2}]
+    set rows {}
+    foreach dy [steps [expr {($high - $low) / 2}] $grid] {
+        set y [template::floor [expr {$middle + $dy}] $grid]
+        if {$y >= $lowest - 1e-6 && $y <= $highest + 1e-6} {
+            lappend rows $y
+        }
+    }
+    set columns [lsort -unique -real [lmap end $ends {lindex $end 2}]]
+
+    # GATE ONLY: a contact whose Metal1 pad is the pin
+    if {![llength $ends]} {
+        lassign [lindex $gate_columns 0] column x
+        set half [expr {[column_length $column] / 2}]
+        foreach dx [steps [expr {2 * $reach}] $grid] {
+            foreach y $rows {
+                set candidate [gate_contact $rules $x $half [expr {$x + $dx}] $y $pin]
+                if {![clear $layout $net [lrange $candidate 0 2] $width $rules]} continue
+                commit layout $net $candidate
+                lappend pins [list $net {*}[lrange [lindex $candidate 2] 1 end]]
+                return
+            }
+        }
+        return -code error "cmos: no room for a gate contact of $net"
+    }
+
+    # SOURCES AND DRAINS IN ONE COLUMN, NO GATE: a straight strap
+    if {![llength $gate_columns] && [llength $columns] == 1} {
+        set x [lindex $columns 0]
+        set bottom [tcl::mathfunc::min {*}[lmap end $ends {lindex $end 3}]]
+        set top [tcl::mathfunc::max {*}[lmap end $ends {lindex $end 4}]]
+        if {$top - $bottom < $pin_long} {
+            set bottom [expr {($top + $bottom - $pin_long) / 2}]
+            set top [expr {$bottom + $pin_long}]
+        }
+        set half [expr {($port ? $pin_narrow : $cut) / 2}]
+        set box [list metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
+        if {![clear $layout $net [list $box] $width $rules]} {
+            return -code error "cmos: the strap of $net meets another net"
+        }
+        commit layout $net [list $box]
+        if {$port} {
+            lappend pins [list $net {*}[lrange $box 1 end]]
+        }
+        return
+    }
+
+    # TRUNK: a horizontal Metal1 run on one row, a strap from every source and
+    # drain, and the gate contact, if any, on the trunk itself. The trunk is
+    # the pin, so a gate contact inside it needs only the contact's cover.
+    set pad [list [expr {$cut + 2 * [rules::get $rules M1_c]}] [expr {$cut + 2 * [rules::get $rules M1_c1]}]]
+    set offsets {0.0}
+    if {[llength $gate_columns]} {
+        lassign [lindex $gate_columns 0] column gate_x
+        set half [expr {[column_length $column] / 2}]
+        set offsets [steps [expr {2 * $reach}] $grid]
+    }
+    foreach y $rows {
+        foreach dx $offsets {
+            set candidate {}
+            set xs $columns
+            if {[llength $gate_columns]} {
+                set candidate [gate_contact $rules $gate_x $half [expr {$gate_x + $dx}] $y $pad]
+                lappend xs [expr {$gate_x + $dx}]
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - $strap}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + $strap}]
+            set rise [expr {$port ? $pin_narrow / 2 : $strap}]
+            set trunk [list metal1 $x0 [expr {$y - $rise}] $x1 [expr {$y + $rise}]]
+            lappend candidate $trunk
+            foreach end $ends {
+                lassign $end name type x bottom top
+                lappend candidate [list metal1 [expr {$x - $strap}] [expr {min($y - $strap, $bottom)}] \
+                    [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
+            }
+            if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $width $rules]} continue
+            commit layout $net $candidate
+            if {$port} {
+                lappend pins [list $net {*}[lrange $trunk 1 end]]
+            }
+            return
+        }
+    }
+    return -code error "cmos: no free row for $net"
+}
+
+proc cmos::label_pins {layout pins netlist} {
+    set ports [dict get $netlist ports]
+    foreach pin $pins {
+        lassign $pin net x0 y0 x1 y1
+        set class input
+        foreach shape $layout {
+            if {[lindex $shape 1] eq $net && [lindex $shape 0] in {ndc pdc}} {
+                set class output
+                break
+            }
+        }
+        paint::pin $net [expr {[lsearch -exact $ports $net] + 1}] $class signal metal1 $x0 $y0 $x1 $y1
+    }
+}

@@ -1,0 +1,129 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
+              synth/frame.tcl synth/cmos.tcl} {
+    source [file join $root $file]
+}
+set cases [file join $root tests cases netlist]
+set rules [rules::load]
+set frame [template::derive $rules]
+
+# MAGIC STAND-INS
+set painted {}
+set labels {}
+proc box {args} {set ::box [string map {um {}} $args]}
+proc paint {layer} {lappend ::painted [list $layer {*}$::box]}
+proc label {name args} {lappend ::labels $name}
+proc port {args} {}
+proc property {args} {}
+
+proc load_case {name} {
+    set netlist [netlist::read [file join $::cases $name.spice]]
+    netlist::check $netlist {VDD VSS}
+    return $netlist
+}
+
+proc order_of {name} {
+    set fingers [cmos::fingers [load_case $name]]
+    cmos::order [cmos::columns $fingers]
+}
+
+# Smallest distance between Metal1 boxes of different nets in a drawn layout.
+proc closest {layout layer} {
+    set best 1e9
+    foreach a $layout {
+        if {[lindex $a 0] ne $layer} continue
+        foreach b $layout {
+            if {[lindex $b 0] ne $layer || [lindex $a 1] eq [lindex $b 1]} continue
+            set best [expr {min($best, [shapes::distance [lrange $a 2 5] [lrange $b 2 5]])}]
+        }
+    }
+    return $best
+}
+
+# NETLIST CHECKS
+foreach {name file message} {
+    1.1 unknown_model.spice  {*unknown model sg13_hv_nmos*}
+    1.2 floating_gate.spice  {*gate net B of XMP floats*}
+    1.3 missing_port.spice   {*has no port VSS*}
+    1.4 unused_port.spice    {*port Z reaches no device*}
+    1.5 node_count.spice     {*XMP has 3 nodes, sg13_lv_pmos takes 4*}
+    1.6 bad_number.spice     {*w=1.1x is not a number*}
+} {
+    test check-$name "netlist check refuses $file" -body {
+        netlist::check [netlist::read [file join $cases $file]] {VDD VSS}
+    } -returnCodes error -match glob -result $message
+}
+
+test check-1.7 {numbers with and without suffix} -body {
+    lmap value {0.74u 740n 0.74e-6 1meg} {netlist::number [dict create w $value] w}
+} -result {7.4e-7 7.4e-7 7.4e-7 1000000.0}
+
+# FINGERS AND ORDER
+test order-1.1 {ng=2 splits a device into two fingers of half width} -body {
+    set fingers [cmos::fingers [load_case buf_two_fingers]]
+    lmap finger $fingers {format "%s %.2f" [dict get $finger name] [dict get $finger width]}
+} -result {{XP1.0 1.00} {XN1.0 0.74} {XP2.0 0.50} {XP2.1 0.50} {XN2.0 0.37} {XN2.1 0.37}}
+
+test order-1.2 {nand2 shares every diffusion} -body {
+    set order [order_of nand2]
+    list [cmos::breaks $order] [llength $order]
+} -result {0 2}
+
+test order-1.3 {two-stage buffer with a two-finger output shares every diffusion} -body {
+    cmos::breaks [order_of buf_two_fingers]
+} -result 0
+
+test order-1.4 {breaks are counted in both rows} -body {
+    set n1 [dict create left a right b]
+    set n2 [dict create left c right d]
+    set p1 [dict create left x right y]
+    set p2 [dict create left y right z]
+    list [cmos::breaks [list [dict create n $n1 p $p1] [dict create n $n2 p $p2]]] \
+         [cmos::breaks [list [dict create n $n1 p $p2] [dict create n $n2 p $p1]]]
+} -result {1 2}
+
+# PITCH
+test place-1.1 {a contacted shared diffusion sets the pitch, an uncontacted one does not} -body {
+    set netlist [load_case nand2]
+    set fingers [cmos::fingers $netlist]
+    set order [cmos::order [cmos::columns $fingers]]
+    set xs [cmos::place $order $rules $netlist $fingers]
+    format %.3f [expr {[lindex $xs 1] - [lindex $xs 0]}]
+} -result 0.510
+
+# DRAWN INVERTER
+test draw-1.1 {el_inv_x1 is three sites wide with its pins} -setup {
+    set painted {}
+    set labels {}
+} -body {
+    list [cmos::draw $frame $rules [load_case el_inv_x1]] [lsort $labels]
+} -result {1.44 {A VDD VSS Y}}
+
+test draw-1.2 {el_inv_x1 keeps M1.b and Gat.b between nets} -body {
+    set layout [dict get [cmos::layout $frame $rules [load_case el_inv_x1]] layout]
+    list [expr {[closest $layout metal1] >= [rules::get $rules M1_b] - 1e-6}] \
+         [expr {[closest $layout poly] >= [rules::get $rules Gat_b] - 1e-6}]
+} -result {1 1}
+
+test draw-1.3 {the router keeps M1.b and Gat.b in a two-stage buffer} -body {
+    set netlist [load_case buf_two_fingers]
+    set layout [dict get [cmos::layout $frame $rules $netlist] layout]
+    list [expr {[closest $layout metal1] >= [rules::get $rules M1_b] - 1e-6}] \
+         [expr {[closest $layout poly] >= [rules::get $rules Gat_b] - 1e-6}]
+} -result {1 1}
+
+test draw-1.4 {a source tied to the wrong rail is refused} -setup {
+    set channel [open [file join $cases el_inv_x1.spice] r]
+    set text [string map {{XMN Y A VSS VSS} {XMN Y A VDD VSS}} [read $channel]]
+    close $channel
+    set path [makeFile $text wrong_rail.spice]
+} -body {
+    cmos::draw $frame $rules [netlist::read $path]
+} -cleanup {
+    removeFile wrong_rail.spice
+} -returnCodes error -match glob -result {*VDD reaches a NMOS source or drain*}
+
+cleanupTests

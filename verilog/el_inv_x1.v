@@ -1,0 +1,7 @@
+// Static inverter.
+module el_inv_x1 (
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule

@@ -11,15 +11,18 @@ On a machine with the PDK in $PDK_ROOT (default /opt/pdk) and the tools below on
     make          # builds the library under build/
     make check    # runs the unit tests and the full sign-off
 
-`make views` copies the LEF views just built into the committed lef/ and tech/el_site.lef. CI rebuilds them and compares.
+`make views` copies the LEF and Verilog views just built into the committed lef/, verilog/ and tech/el_site.lef. CI rebuilds them and compares.
 
 ## State
 
-Only el_tap is drawn so far. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap and el_inv_x1 are drawn so far. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
-| cell | schematic | layout | LEF | drc, lvs, pex, lef, abutment |
-|---|---|---|---|---|
-| el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | pass |
+| cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
+|---|---|---|---|---|---|---|
+| el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass | open, no bench yet |
+| el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
+
+doc/synth.md describes the synthesiser, doc/template.md the cell frame.
 
 ## Sign-off
 
@@ -33,7 +36,8 @@ signoff/el_cells.limits.toml holds the specification's locked limits and is kept
 |---|---|
 | Magic 8.3 | layout synthesis, LEF |
 | xschem 3.4 | schematics, netlist export |
-| KLayout 0.30, netgen, ngspice 45 | through signoff |
+| KLayout 0.30 | adds the pSD band to Magic's GDS; DRC through signoff |
+| netgen, ngspice 45 | through signoff |
 | tclsh 8.6 with tcllib and tcltest | rule reader, template, unit tests |
 
 The specification names xschem 3.4; the machine has 3.4.7.

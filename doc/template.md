@@ -11,20 +11,24 @@ Every cell sits on el_site rows and shares one frame: rails on Metal1 at the top
 | site | el_site, CLASS CORE, SYMMETRY Y, 0.48 by 4.62 um | one Metal2 pitch wide, eleven Metal1 pitches high |
 | rails | VDD at the top, VSS at the bottom, 0.30 um wide, centred on the edge | 2 (0.42 - M1.a/2 - M1.b) = 0.32 um, capped at the M1.e width of 0.30 um so that the wide-metal spacing never applies |
 | first inner track | 0.19 um clear of the rail | above M1.b |
-| NWell | from y = 2.73 um (6.5 pitches) to the top edge, across the cell | chosen, see below |
-| P-diffusion band | y from 3.04 to 4.26 um, at least 0.335 um from either side | NWell edge + NW.c; top edge - tap half height - pSD.d1 - pSD.c; pSD.b/2 + pSD.c from the side |
-| N-diffusion band | y from 0.36 to 2.42 um, gates from 0.48 um, at least 0.105 um from either side | tap half height + pSD.c1 + pSD.d (gates: + pSD.j); NWell edge - NW.d; Act.b/2 from the side |
+| NWell | from y = 2.73 um (6.5 pitches) to 0.39 um above the top edge, 0.24 um past either side | edge chosen, see below; grown by NW.e past el_tap's N-tap, which also covers NW.c for a P-diffusion at the cell side |
+| pSD band | y from 2.74 to 4.44 um, 0.075 um past either side, in every cell | top: top edge - tap half height - pSD.d1; bottom: P-diffusion bottom - pSD.i; side: pSD.c - Act.b/2 |
+| P-diffusion | y from 3.04 to 4.14 um | NWell edge + NW.c; band top - pSD.i |
+| N-diffusion | y from 0.36 to 2.42 um, gates from 0.48 um | tap half height + pSD.c1 + pSD.d (gates: + pSD.j); NWell edge - NW.d |
+| diffusion at the cell side | at least 0.105 um inside | Act.b/2 |
 | PC pin | Metal2 on the axis track, y from 3.36 to 4.20 um | over the boost PMOS sources in the P band |
 | PC_b pin | Metal2 on the axis track, y from 0.42 to 1.26 um | over the boost NMOS sources in the N band |
 | true and false pins | Metal1, each pair on the two Metal2 tracks that mirror onto each other about the axis | see below |
 | taps | el_tap, two sites: N-tap under VDD and P-tap under VSS, 0.30 um high (Cnt.a + 2 Cnt.c), the whole cell wide | the P-tap's pSD must reach pSD.k (0.25 um2), which one site (0.19 um2) does not |
 | tap reach | 20 um | every diffusion within min(LU.a, LU.b) of both ties, so taps in a row are at most 40 um apart and OpenROAD's `tapcell -distance` is 20 |
 
-The PDK gives pSD no paintable layer in Magic. Magic makes it from the P-diffusion and the P-taps when it writes GDS, so the template fixes where P-diffusion may lie instead of drawing a pSD edge. The bands keep the made pSD clear of the taps in this row and in the flipped rows that share its rails, and keep two cells' pSD either merged or pSD.b apart across a cell side. The P-tap and N-tap sit across the cell edges like the rails, so flipped rows share them.
+The PDK gives pSD no paintable layer in Magic. Magic makes it round each P-diffusion when it writes GDS, and two abutted cells can then leave a gap or notch below pSD.b between them. Every cell therefore carries the same pSD band across its whole width, which synth/psd_band.py adds to the GDS that Magic writes, so the bands of abutted cells always merge. The P-diffusion stays inside the band by pSD.i, so Magic's own pSD lies within it. The band clears the N-taps of its row and of the flipped row that shares its rail by pSD.d1.
 
-Every cell draws its NWell from the fixed edge to its top edge. el_tap grows its NWell by NW.e past the N-tap, also sideways into its neighbours, where it merges with their NWell because all cells use the same edge.
+Every cell also draws the same NWell box. It reaches 0.24 um past the sides and 0.39 um over the top edge, which is what el_tap's N-tap needs (NW.e), so NWell of abutted cells and of flipped rows always merges.
 
-The NWell edge leaves the N band wider than the P band because a BBL cell has two PMOS devices against nine NMOS devices in the buffer. The CMOS cells fit a 1.2 um PMOS in the P band.
+The well ties are drawn as substrate and well contacts (Magic's psd and nsd). Magic's ntap and ptap types would also write a buried layer and a substrate marker, which the kit's deck then checks as nBuLay (NBL.b).
+
+The NWell edge leaves the N band wider than the P band because a BBL cell has two PMOS devices against nine NMOS devices in the buffer. A single PMOS finger can be 1.10 um wide in the P band.
 
 ## Axis crossings and the height
 
