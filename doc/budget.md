@@ -4,13 +4,14 @@ CI must end within 60 minutes on a two-core machine, of which we keep 15 minutes
 
 ## Measured
 
-Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The two-core run prefixed the command with `taskset -c 0,1`.
+Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The two-core run prefixed the command with `taskset -c 0,1`. Both include `apt-get update`, whose time varies by several seconds from run to run.
 
 | landing | cells | 8 cores | 2 cores |
 |---|---|---|---|
 | el_tap, rule reader and template | 1 | 28 s | 34 s |
+| el_inv_x1, CMOS synthesiser | 2 | 41 s | 46 s |
 
-Stages of the two-core run, timed one by one in the same clone with `taskset -c 0,1`:
+Stages of the first two-core run, timed one by one in the same clone with `taskset -c 0,1`:
 
 | stage | time |
 |---|---|
