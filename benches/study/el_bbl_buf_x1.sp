@@ -1,0 +1,21 @@
+* WIDTHS AND LENGTHS
+.param w_header=2.8u w_footer=1.1u
+.param w_pullup=1.2u w_pulldown=0.95u
+.param w_bridge=0.3u l_bridge=1.0u
+.param w_boostp=0.9u w_boostn=1.0u
+.param l_eval=0.13u
+
+* Header, footer and bridge map onto themselves in the mirror, so each is two fingers, one per side.
+.subckt el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS
+XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w={w_header} l=0.13u ng=2
+XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w={w_footer} l=0.13u ng=2
+XUT     VE   A    Y    VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDT     Y    A_N  VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XUF     VE   A_N  Y_N  VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDF     Y_N  A    VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XBRIDGE Y    PC_b Y_N  VSS sg13_lv_nmos w={w_bridge} l={l_bridge} ng=2
+XBPT    Y    Y_N  PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBPF    Y_N  Y    PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBNT    Y    Y_N  PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+XBNF    Y_N  Y    PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+.ends

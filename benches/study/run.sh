@@ -1,0 +1,38 @@
+#!/bin/bash
+set -euo pipefail
+
+if [ $# -lt 2 ]; then
+    echo "usage: $0 DECK tt|ss|ff_cold|ff_hot [NAME=VALUE ...]" >&2
+    exit 2
+fi
+deck=$1
+corner=$2
+shift 2
+study=$(cd "$(dirname "$0")" && pwd)
+
+case $corner in
+    tt)      section=mos_tt temp=25  vdd=1.2 ;;
+    ss)      section=mos_ss temp=125 vdd=1.08 ;;
+    ff_cold) section=mos_ff temp=-40 vdd=1.32 ;;
+    ff_hot)  section=mos_ff temp=125 vdd=1.32 ;;
+    *) echo "unknown corner $corner" >&2; exit 2 ;;
+esac
+
+run=$(mktemp -d)
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
+mkdir "$run/study"
+cp "$study"/*.sp "$run/study/"
+
+# CORNER LINES BEFORE .END
+# The deck's own .param vdd is a default, and the last .param wins.
+{
+    sed '/^\.end\s*$/d' "$deck"
+    echo ".lib cornerMOSlv.lib $section"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+    for setting in "$@"; do echo ".param $setting"; done
+    echo ".end"
+} > "$run/deck.cir"
+
+cd "$run"
+OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.cir
