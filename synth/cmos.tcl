@@ -80,7 +80,10 @@ proc cmos::breaks {order} {
     return $count
 }
 
-proc cmos::order {columns} {
+# ENDS, when given, are nets wanted on the right side of the last column:
+# the half of a dual-rail cell ends on a net that the mirror shares.
+proc cmos::order {columns {ends {}}} {
+    variable wanted_ends $ends
     if {[llength $columns] > 8} {
         return -code error "cmos: [llength $columns] gate columns are more than the search takes"
     }
@@ -90,15 +93,48 @@ proc cmos::order {columns} {
     return $best
 }
 
+# A rail that reaches the other row must be strapped across the channel,
+# which no trunk can pass, so it may only sit at the outer left end.
+proc cmos::cost {placed {complete 0}} {
+    set misplaced 0
+    foreach {type rail} {n VDD p VSS} {
+        set first 1
+        foreach column $placed {
+            set finger [dict get $column $type]
+            if {$finger eq ""} continue
+            foreach side {left right} {
+                if {[dict get $finger $side] eq $rail && !($first && $side eq "left")} {
+                    incr misplaced
+                }
+            }
+            set first 0
+        }
+    }
+    variable wanted_ends
+    set end 0
+    if {[info exists wanted_ends] && [llength $wanted_ends] && [llength $placed]} {
+        foreach type {n p} {
+            set finger [dict get [lindex $placed end] $type]
+            if {$finger ne "" && [dict get $finger right] ni $wanted_ends} {
+                incr end
+            }
+        }
+    }
+    return [expr {[breaks $placed] + 100 * $misplaced + 10 * $end}]
+}
+
 proc cmos::search {left placed bestVar costVar} {
     upvar 1 $bestVar best $costVar best_cost
-    set cost [breaks $placed]
+    set cost [cost $placed]
     if {$cost >= $best_cost} {
         return
     }
     if {![llength $left]} {
-        set best $placed
-        set best_cost $cost
+        set cost [cost $placed 1]
+        if {$cost < $best_cost} {
+            set best $placed
+            set best_cost $cost
+        }
         return
     }
     for {set index 0} {$index < [llength $left]} {incr index} {
@@ -116,8 +152,18 @@ proc cmos::search {left placed bestVar costVar} {
 }
 
 # GEOMETRY
-proc cmos::end_extension {rules} {
-    expr {[rules::get $rules Cnt_f] + [rules::get $rules Cnt_a] + [rules::get $rules Cnt_c]}
+# Contact to gate. A finger narrower than a contact with its cover gets a
+# wider diffusion round the contact, which must keep Gat.d from its poly.
+proc cmos::gate_space {rules width} {
+    set contact [expr {[rules::get $rules Cnt_a] + 2 * [rules::get $rules Cnt_c]}]
+    if {$width < $contact - 1e-6} {
+        return [expr {max([rules::get $rules Cnt_f], [rules::get $rules Cnt_c] + [rules::get $rules Gat_d])}]
+    }
+    return [rules::get $rules Cnt_f]
+}
+
+proc cmos::end_extension {rules {width 1e9}} {
+    expr {[gate_space $rules $width] + [rules::get $rules Cnt_a] + [rules::get $rules Cnt_c]}
 }
 
 # A diffusion net needs a contact unless it only joins two fingers in series.
@@ -152,7 +198,7 @@ proc cmos::place {order rules netlist fingers} {
     foreach column $order {
         set length [column_length $column]
         if {$previous eq ""} {
-            lappend xs [expr {$extension + $length / 2}]
+            lappend xs [expr {[column_extension $rules $column] + $length / 2}]
             set previous $column
             continue
         }
@@ -164,10 +210,13 @@ proc cmos::place {order rules netlist fingers} {
             if {$before eq "" || $after eq ""} {
                 continue
             }
+            set space_before [gate_space $rules [dict get $before width]]
+            set space_after [gate_space $rules [dict get $after width]]
             if {[dict get $before right] ne [dict get $after left]} {
-                set need [expr {$half + 2 * $extension + $diff_space}]
+                set need [expr {$half + [end_extension $rules [dict get $before width]] \
+                    + [end_extension $rules [dict get $after width]] + $diff_space}]
             } elseif {[contacted $netlist $fingers [dict get $after left]]} {
-                set need [expr {$half + 2 * $cut_gate + $cut}]
+                set need [expr {$half + $space_before + $cut + $space_after}]
             } else {
                 set need [expr {$half + $gate_space}]
             }
@@ -177,6 +226,17 @@ proc cmos::place {order rules netlist fingers} {
         set previous $column
     }
     return $xs
+}
+
+proc cmos::column_extension {rules column} {
+    set extension 0
+    foreach type {n p} {
+        set finger [dict get $column $type]
+        if {$finger ne ""} {
+            set extension [expr {max($extension, [end_extension $rules [dict get $finger width]])}]
+        }
+    }
+    return $extension
 }
 
 proc cmos::column_length {column} {
@@ -224,12 +284,29 @@ proc cmos::draw {frame rules netlist} {
     return [dict get $built width]
 }
 
-# Shapes, pins and width of a cell, before anything is painted.
-proc cmos::layout {frame rules netlist} {
+# Shapes, pins and width of a cell, before anything is painted. Options:
+#   fingers  the fingers to draw, in place of the netlist's
+#   order    their columns in order, in place of the search's
+#   pins     nets that get a Metal1 pin (default: the ports but the rails)
+#   strict   0: a rail may reach either row
+#   metal2   1: straps may run on Metal2 where Metal1 is blocked
+#   lift     1: every strap tries Metal2 first, which keeps the channel's
+#            Metal1 for trunks (two-layer channel routing)
+#   tracks   1: trunks try the Metal1 tracks first, which packs them, and
+#            gates that no poly bar joins each get a contact on the trunk
+proc cmos::layout {frame rules netlist {options {}}} {
     variable supplies
     variable pins {}
-    set fingers [fingers $netlist]
-    set order [order [columns $fingers]]
+    set options [dict merge [dict create fingers "" order "" metal2 0 lift 0 tracks 0 \
+        pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}] strict 1] $options]
+    set fingers [dict get $options fingers]
+    if {$fingers eq ""} {
+        set fingers [fingers $netlist]
+    }
+    set order [dict get $options order]
+    if {$order eq ""} {
+        set order [order [columns $fingers]]
+    }
     set xs [place $order $rules $netlist $fingers]
 
     set cut [rules::get $rules Cnt_a]
@@ -249,8 +326,8 @@ proc cmos::layout {frame rules netlist} {
 
     # CELL WIDTH
     # Content is centred in a whole number of sites.
-    set first [expr {[lindex $xs 0] - [column_length [lindex $order 0]] / 2 - $extension}]
-    set last [expr {[lindex $xs end] + [column_length [lindex $order end]] / 2 + $extension}]
+    set first [expr {[lindex $xs 0] - [column_length [lindex $order 0]] / 2 - [column_extension $rules [lindex $order 0]]}]
+    set last [expr {[lindex $xs end] + [column_length [lindex $order end]] / 2 + [column_extension $rules [lindex $order end]]}]
     set content [expr {$last - $first + 2 * $diff_side}]
     set sites [expr {int(ceil($content / $site - 1e-6))}]
     set width [expr {$sites * $site}]
@@ -270,8 +347,8 @@ proc cmos::layout {frame rules netlist} {
                 set own [dict get $finger width]
                 set half [expr {[dict get $finger length] / 2}]
                 lassign [row_span $frame $type $own] y0 y1
-                set x0 [expr {$x - $half - $extension}]
-                set x1 [expr {$x + $half + $extension}]
+                set x0 [expr {$x - $half - [end_extension $rules $own]}]
+                set x1 [expr {$x + $half + [end_extension $rules $own]}]
                 if {$index > 0} {
                     lassign [lindex $run [expr {$index - 1}]] before x_before
                     set x0 [expr {$x_before + [dict get $before length] / 2}]
@@ -294,22 +371,33 @@ proc cmos::layout {frame rules netlist} {
             # source and drain regions: left end, between fingers, right end
             set regions {}
             lassign [lindex $run 0] finger x
+            set own [dict get $finger width]
             lappend regions [list [dict get $finger left] \
-                [expr {$x - [dict get $finger length] / 2 - $cut_gate - $cut / 2}] [dict get $finger width]]
+                [expr {$x - [dict get $finger length] / 2 - [gate_space $rules $own] - $cut / 2}] $own]
             for {set index 1} {$index < [llength $run]} {incr index} {
                 lassign [lindex $run [expr {$index - 1}]] before x_before
                 lassign [lindex $run $index] after x_after
                 set net [dict get $after left]
                 if {![contacted $netlist $fingers $net]} continue
-                lappend regions [list $net [expr {($x_before + $x_after) / 2}] \
-                    [expr {min([dict get $before width], [dict get $after width])}]]
+                set from [expr {$x_before + [dict get $before length] / 2 + [gate_space $rules [dict get $before width]]}]
+                set to [expr {$x_after - [dict get $after length] / 2 - [gate_space $rules [dict get $after width]]}]
+                set centre [template::floor [expr {($from + $to) / 2}] [dict get $frame grid]]
+                lappend regions [list $net $centre [expr {min([dict get $before width], [dict get $after width])}]]
             }
             lassign [lindex $run end] finger x
+            set own [dict get $finger width]
             lappend regions [list [dict get $finger right] \
-                [expr {$x + [dict get $finger length] / 2 + $cut_gate + $cut / 2}] [dict get $finger width]]
+                [expr {$x + [dict get $finger length] / 2 + [gate_space $rules $own] + $cut / 2}] $own]
 
+            set contact [expr {$cut + 2 * $cut_diff}]
             foreach region $regions {
                 lassign $region net x height
+                if {$height < $contact - 1e-6} {
+                    set height $contact
+                    lassign [row_span $frame $type $height] y0 y1
+                    shapes::add layout ${type}diff $net [expr {$x - $cut / 2 - $cut_diff}] $y0 \
+                        [expr {$x + $cut / 2 + $cut_diff}] $y1
+                }
                 lassign [row_span $frame $type $height] y0 y1
                 set cuts [cut_column [expr {$y0 + $cut_diff}] [expr {$y1 - $cut_diff}] $cut $cut_space [dict get $frame grid]]
                 foreach y $cuts {
@@ -325,20 +413,29 @@ proc cmos::layout {frame rules netlist} {
     }
 
     # SUPPLY STRAPS
+    # VSS runs down to its rail and VDD up to its own. A CMOS cell has VSS
+    # only on N and VDD only on P; the header of a BBL gate has VDD on N.
     set height [dict get $frame height]
-    set routed {}
+    set context [dict create width $width options $options frame $frame]
     foreach terminal $terminals {
         lassign $terminal net type x bottom top
-        if {$net ne [dict get $supplies $type]} {
-            if {$net in [dict values $supplies]} {
-                return -code error "cmos: $net reaches a [string toupper $type]MOS source or drain"
-            }
-            continue
+        if {$net ni [dict values $supplies]} continue
+        if {$net ne [dict get $supplies $type] && [dict get $options strict]} {
+            return -code error "cmos: $net reaches a [string toupper $type]MOS source or drain"
         }
-        if {$type eq "n"} {
-            shapes::add layout metal1 $net [expr {$x - $cut / 2}] 0 [expr {$x + $cut / 2}] $bottom
+        if {$net eq [dict get $supplies $type]} {
+            if {$net eq "VSS"} {
+                set straps [list [list metal1 [expr {$x - $cut / 2}] 0 [expr {$x + $cut / 2}] $bottom]]
+            } else {
+                set straps [list [list metal1 [expr {$x - $cut / 2}] $top [expr {$x + $cut / 2}] $height]]
+            }
         } else {
-            shapes::add layout metal1 $net [expr {$x - $cut / 2}] $top [expr {$x + $cut / 2}] $height
+            # a rail across the other row rises on Metal2, over the trunks
+            set rail [expr {$net eq "VSS" ? 0 : $height}]
+            set straps [metal2_strap $rules $x [expr {($bottom + $top) / 2}] $rail]
+        }
+        foreach strap $straps {
+            shapes::add layout {*}[linsert $strap 1 $net]
         }
     }
 
@@ -367,6 +464,7 @@ proc cmos::layout {frame rules netlist} {
             }
         }
     }
+    set jobs {}
     foreach net $nets {
         set ends [lsearch -all -inline -index 0 $terminals $net]
         set gate_columns {}
@@ -375,7 +473,12 @@ proc cmos::layout {frame rules netlist} {
                 lappend gate_columns [list $column $x]
             }
         }
-        route_net layout $frame $rules $netlist $net $ends $gate_columns $width
+        lappend jobs [list $net $ends $gate_columns]
+    }
+    variable tries 0
+    variable failed ""
+    if {![route_all layout $rules $context $jobs 0]} {
+        return -code error "cmos: no routing found after $tries tries, last stuck at $failed"
     }
 
     return [dict create layout $layout pins $pins sites $sites width $width]
@@ -434,22 +537,28 @@ proc cmos::signal_nets {netlist fingers} {
 # Keep-outs from the cell sides, so that abutted cells keep their spacing.
 proc cmos::inside {box width layer rules} {
     lassign $box x0 y0 x1 y1
-    set keep [expr {($layer eq "metal1" ? [rules::get $rules M1_b] : [rules::get $rules Gat_b]) / 2}]
+    set space [dict create metal1 M1_b metal2 Mn_b poly Gat_b]
+    set keep [expr {[rules::get $rules [dict get $space $layer]] / 2}]
     expr {$x0 >= $keep - 1e-6 && $x1 <= $width - $keep + 1e-6}
 }
 
-proc cmos::clear {layout net shapes width rules} {
+# Shapes of NET clear of other nets and of the cell sides.
+proc cmos::clear {layout net shapes context rules} {
+    set width [dict get $context width]
     set m1_space [rules::get $rules M1_b]
     set poly_space [rules::get $rules Gat_b]
     set poly_diff [expr {max([rules::get $rules Gat_d], [rules::get $rules Cnt_e] - [rules::get $rules Cnt_d])}]
     foreach shape $shapes {
         lassign $shape layer x0 y0 x1 y1
         set box [list $x0 $y0 $x1 $y1]
+        if {$layer eq "via1"} continue
         if {![inside $box $width $layer $rules]} {
             return 0
         }
         if {$layer eq "metal1"} {
             if {[llength [shapes::conflicts $layout metal1 $net $box $m1_space]]} {return 0}
+        } elseif {$layer eq "metal2"} {
+            if {[llength [shapes::conflicts $layout metal2 $net $box [rules::get $rules Mn_b]]]} {return 0}
         } else {
             if {[llength [shapes::conflicts $layout poly $net $box $poly_space]]} {return 0}
             foreach diff {ndiff pdiff} {
@@ -459,6 +568,30 @@ proc cmos::clear {layout net shapes width rules} {
         }
     }
     return 1
+}
+
+# Via1 with its Metal1 and Metal2 covers, the long cover along DIRECTION.
+proc cmos::via {rules x y direction} {
+    set via [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]}]
+    set narrow [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c]}]
+    set long [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c1]}]
+    set half [expr {$via / 2}]
+    set shapes [list [list via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
+    if {$direction eq "x"} {
+        lappend shapes [list metal1 [expr {$x - $long / 2}] [expr {$y - $narrow / 2}] [expr {$x + $long / 2}] [expr {$y + $narrow / 2}]]
+    } else {
+        lappend shapes [list metal1 [expr {$x - $narrow / 2}] [expr {$y - $long / 2}] [expr {$x + $narrow / 2}] [expr {$y + $long / 2}]]
+    }
+    lappend shapes [list metal2 [expr {$x - $half}] [expr {$y - $long / 2}] [expr {$x + $half}] [expr {$y + $long / 2}]]
+    return $shapes
+}
+
+# A vertical Metal2 strap from (x, from) to (x, to), with a Via1 at each end.
+proc cmos::metal2_strap {rules x from to} {
+    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
+    set shapes [concat [via $rules $x $from y] [via $rules $x $to y]]
+    lappend shapes [list metal2 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]]
+    return $shapes
 }
 
 # Channel between the N and P diffusion, where gate contacts and trunks go.
@@ -496,6 +629,29 @@ proc cmos::gate_contact {rules x half cx cy pin} {
         [list pc [expr {$cx - $cut / 2}] [expr {$cy - $cut / 2}] [expr {$cx + $cut / 2}] [expr {$cy + $cut / 2}]]]
 }
 
+# Poly that carries a gate column on to row y, where its own poly stops
+# at the endcap of a lone N or P finger.
+proc cmos::gate_reach {frame rules column x y} {
+    set half [expr {[column_length $column] / 2}]
+    set pad [expr {[rules::get $rules Cnt_a] / 2 + [rules::get $rules Cnt_d]}]
+    set endcap [rules::get $rules Gat_c]
+    set n [dict get $column n]
+    set p [dict get $column p]
+    set shapes {}
+    if {$n ne "" && $p eq ""} {
+        set top [expr {[lindex [row_span $frame n [dict get $n width]] 1] + $endcap}]
+        if {$y + $pad > $top} {
+            lappend shapes [list poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$y + $pad}]]
+        }
+    } elseif {$p ne "" && $n eq ""} {
+        set bottom [expr {[lindex [row_span $frame p [dict get $p width]] 0] - $endcap}]
+        if {$y - $pad < $bottom} {
+            lappend shapes [list poly [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] $bottom]
+        }
+    }
+    return $shapes
+}
+
 proc cmos::commit {layoutVar net candidate} {
     upvar 1 $layoutVar layout
     foreach shape $candidate {
@@ -503,22 +659,77 @@ proc cmos::commit {layoutVar net candidate} {
     }
 }
 
-proc cmos::route_net {layoutVar frame rules netlist net ends gate_columns width} {
+# ROUTER
+# Nets are routed in turn, each on the first of a few candidate rows that is
+# clear. When a net finds none, the nets before it try their next rows. The
+# search stops after a fixed number of tries.
+namespace eval cmos {
+    variable choices 10
+    variable budget 20000
+    variable step 0.02     ;# search step of rows and contact offsets
+}
+
+proc cmos::route_all {layoutVar rules context jobs index} {
     upvar 1 $layoutVar layout
     variable pins
+    variable tries
+    variable budget
+    variable failed
+    if {$index == [llength $jobs]} {
+        return 1
+    }
+    lassign [lindex $jobs $index] net ends gate_columns
+    set saved_layout $layout
+    set saved_pins $pins
+    set moves [route_net layout $rules $context $net $ends $gate_columns]
+    if {![llength $moves]} {
+        set failed $net
+    }
+    foreach move $moves {
+        if {[incr tries] > $budget} {
+            return 0
+        }
+        lassign $move shapes pin
+        set layout $saved_layout
+        foreach shape [dict get [lindex $move 0] bar] {
+            shapes::add layout {*}[linsert $shape 1 $net]
+        }
+        commit layout $net [dict get [lindex $move 0] shapes]
+        set pins $saved_pins
+        if {$pin ne ""} {
+            lappend pins [list $net {*}$pin]
+        }
+        if {[route_all layout $rules $context $jobs [expr {$index + 1}]]} {
+            return 1
+        }
+    }
+    set layout $saved_layout
+    set pins $saved_pins
+    return 0
+}
+
+# Candidate moves of one net, best first: each {{bar SHAPES shapes SHAPES} PIN}.
+proc cmos::route_net {layoutVar rules context net ends gate_columns} {
+    upvar 1 $layoutVar layout
+    variable choices
+    set moves {}
+    set bar {}
+    set frame [dict get $context frame]
+    set width [dict get $context width]
+    set options [dict get $context options]
     set grid [dict get $frame grid]
     set cut [rules::get $rules Cnt_a]
     set cut_to_diff [rules::get $rules Cnt_e]
     set strap [expr {[rules::get $rules M1_a] / 2}]
     set pin [pin_size $rules]
     lassign $pin pin_narrow pin_long
-    set port [expr {$net in [dict get $netlist ports]}]
+    set port [expr {$net in [dict get $options pins]}]
     lassign [channel $layout] low high
     set middle [expr {($low + $high) / 2}]
     set reach [dict get $frame m1_pitch]
 
     if {![llength $ends] && !$port} {
-        return
+        return [list [list [dict create bar {} shapes {}] ""]]
     }
 
     # POLY BAR
@@ -528,47 +739,85 @@ proc cmos::route_net {layoutVar frame rules netlist net ends gate_columns width}
         set half [expr {[column_length [lindex $gate_columns 0 0]] / 2}]
         set x0 [expr {[lindex $gate_columns 0 1] - $half}]
         set x1 [expr {[lindex $gate_columns end 1] + $half}]
-        foreach dy [steps [expr {($high - $low) / 2}] $grid] {
+        set spread [expr {[dict get $options tracks] ? [dict get $frame height] / 2 - [dict get $frame m1_pitch] : ($high - $low) / 2}]
+        foreach dy [steps $spread $grid] {
             set y [template::floor [expr {$middle + $dy}] $grid]
-            set bar [list poly $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
-            if {[lindex $bar 2] < $low || [lindex $bar 4] > $high} continue
-            if {![clear $layout $net [list $bar] $width $rules]} continue
-            commit layout $net [list $bar]
+            set strip [list poly $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
+            if {![dict get $options tracks] && ([lindex $strip 2] < $low || [lindex $strip 4] > $high)} continue
+            set shapes [list $strip]
+            foreach entry $gate_columns {
+                lappend shapes {*}[gate_reach $frame $rules {*}$entry $y]
+            }
+            if {![clear $layout $net $shapes $context $rules]} continue
+            set layout_with_bar $layout
+            commit layout_with_bar $net $shapes
+            set bar $shapes
+            set bar_row $y
             set gate_columns [lrange $gate_columns 0 0]
             break
         }
     }
-    if {[llength $gate_columns] > 1} {
-        return -code error "cmos: the gates of $net cannot be joined in poly"
+    # gates that no bar joins each get a contact on the trunk
+    set extra_columns [lrange $gate_columns 1 end]
+    if {[llength $extra_columns] && ![dict get $options tracks]} {
+        return {}
+    }
+    if {[info exists layout_with_bar]} {
+        set layout $layout_with_bar
     }
 
     # CANDIDATE ROWS
-    # A gate contact sits in the channel, clear of the diffusion by Cnt.e.
+    # Trunks and gate contacts go on the template's Metal1 tracks, nearest
+    # the middle of the channel first, then half way between two tracks,
+    # then anywhere on the search step. A gate contact keeps Cnt.e from the
+    # diffusion.
     set lowest [expr {$low + $cut_to_diff + $cut / 2}]
     set highest [expr {$high - $cut_to_diff - $cut / 2}]
+    set pitch [dict get $frame m1_pitch]
+    set height [dict get $frame height]
+    set wide [dict get $options tracks]
+    set bottom [expr {$wide ? $pitch : $low}]
+    set top [expr {$wide ? $height - $pitch : $high}]
+    variable step
+    set lattices [expr {[dict get $options tracks] ? [list $pitch [expr {$pitch / 2}]] : [list $step]}]
     set rows {}
-    foreach dy [steps [expr {($high - $low) / 2}] $grid] {
-        set y [template::floor [expr {$middle + $dy}] $grid]
-        if {$y >= $lowest - 1e-6 && $y <= $highest + 1e-6} {
-            lappend rows $y
+    foreach lattice $lattices {
+        set found {}
+        for {set k [expr {int(ceil($bottom / $lattice - 1e-6))}]} {$k * $lattice <= $top + 1e-6} {incr k} {
+            set y [template::floor [expr {$k * $lattice}] $grid]
+            if {$y in $rows} continue
+            # with tracks, a gate contact anywhere clear of the diffusion will do
+            if {[llength $gate_columns] && ![dict get $options tracks] && ($y < $lowest - 1e-6 || $y > $highest + 1e-6)} continue
+            lappend found [list [expr {abs($y - $middle)}] $y]
         }
+        lappend rows {*}[lmap entry [lsort -real -index 0 $found] {lindex $entry 1}]
     }
-    set columns [lsort -unique -real [lmap end $ends {lindex $end 2}]]
+    set columns [lmap end $ends {lindex $end 2}]
+    foreach entry $extra_columns {
+        lappend columns [lindex $entry 1]
+    }
+    if {![llength $columns] && [llength $gate_columns]} {
+        lappend columns [lindex $gate_columns 0 1]
+    }
+    set columns [lsort -unique -real $columns]
 
     # GATE ONLY: a contact whose Metal1 pad is the pin
-    if {![llength $ends]} {
+    if {![llength $ends] && ![llength $extra_columns]} {
         lassign [lindex $gate_columns 0] column x
         set half [expr {[column_length $column] / 2}]
         foreach dx [steps [expr {2 * $reach}] $grid] {
             foreach y $rows {
                 set candidate [gate_contact $rules $x $half [expr {$x + $dx}] $y $pin]
-                if {![clear $layout $net [lrange $candidate 0 2] $width $rules]} continue
-                commit layout $net $candidate
-                lappend pins [list $net {*}[lrange [lindex $candidate 2] 1 end]]
-                return
+                lappend candidate {*}[gate_reach $frame $rules $column $x $y]
+                if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
+                lappend moves [list [dict create bar $bar shapes $candidate] [lrange [lindex $candidate 2] 1 end]]
+                if {[llength $moves] >= $choices} {
+                    return $moves
+                }
+                break
             }
         }
-        return -code error "cmos: no room for a gate contact of $net"
+        return $moves
     }
 
     # SOURCES AND DRAINS IN ONE COLUMN, NO GATE: a straight strap
@@ -582,14 +831,10 @@ proc cmos::route_net {layoutVar frame rules netlist net ends gate_columns width}
         }
         set half [expr {($port ? $pin_narrow : $cut) / 2}]
         set box [list metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
-        if {![clear $layout $net [list $box] $width $rules]} {
-            return -code error "cmos: the strap of $net meets another net"
+        if {![clear $layout $net [list $box] $context $rules]} {
+            return {}
         }
-        commit layout $net [list $box]
-        if {$port} {
-            lappend pins [list $net {*}[lrange $box 1 end]]
-        }
-        return
+        return [list [list [dict create bar $bar shapes [list $box]] [expr {$port ? [lrange $box 1 end] : ""}]]]
     }
 
     # TRUNK: a horizontal Metal1 run on one row, a strap from every source and
@@ -600,35 +845,91 @@ proc cmos::route_net {layoutVar frame rules netlist net ends gate_columns width}
     if {[llength $gate_columns]} {
         lassign [lindex $gate_columns 0] column gate_x
         set half [expr {[column_length $column] / 2}]
-        set offsets [steps [expr {2 * $reach}] $grid]
+        set offsets [steps [expr {2 * $reach}] [expr {[dict get $options tracks] ? $step : $grid}]]
     }
+    set rise [expr {$port ? $pin_narrow / 2 : $strap}]
+    set taken {}
+    set core_x0 [expr {[tcl::mathfunc::min {*}$columns] - $strap}]
+    set core_x1 [expr {[tcl::mathfunc::max {*}$columns] + $strap}]
     foreach y $rows {
+        # candidates on rows a Metal1 pitch apart, so a retry really differs
+        set near 0
+        foreach row $taken {
+            if {abs($row - $y) < [dict get $frame m1_pitch] / 2} {set near 1}
+        }
+        if {$near} continue
+        set core [list metal1 $core_x0 [expr {$y - $rise}] $core_x1 [expr {$y + $rise}]]
+        if {![clear $layout $net [list $core] $context $rules]} continue
+
+        # each source or drain reaches the trunk on Metal1, or on Metal2
+        # where a Metal1 strap would cut another net's trunk. Where Metal2 is
+        # allowed, a strap longer than a track pitch is first tried on it,
+        # because a long Metal1 strap walls off the channel for later nets.
+        set variants {}
+        foreach prefer [expr {[dict get $options metal2] ? {metal2 metal1} : {metal1}}] {
+            set straps {}
+            set reached 1
+            foreach end $ends {
+                lassign $end name type x bottom top
+                set straight [list metal1 [expr {$x - $strap}] [expr {min($y - $strap, $bottom)}] \
+                    [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
+                set landing [expr {$y > $top ? $top - $pin_long / 2 + $strap : $bottom + $pin_long / 2 - $strap}]
+                set lifted [metal2_strap $rules $x $landing $y]
+                set long [expr {[dict get $options lift] || [lindex $straight 4] - [lindex $straight 2] > $pitch + 2 * $strap}]
+                set order [expr {$prefer eq "metal2" && $long ? [list $lifted [list $straight]] : [list [list $straight] $lifted]}]
+                set done 0
+                foreach option $order {
+                    if {$option eq $lifted && ![dict get $options metal2]} continue
+                    if {[clear $layout $net $option $context $rules]} {
+                        lappend straps {*}$option
+                        set done 1
+                        break
+                    }
+                }
+                if {!$done} {
+                    set reached 0
+                    break
+                }
+            }
+            if {$reached && $straps ni $variants} {
+                lappend variants $straps
+            }
+        }
+        if {![llength $variants]} continue
+
+        foreach straps $variants {
         foreach dx $offsets {
             set candidate {}
             set xs $columns
             if {[llength $gate_columns]} {
                 set candidate [gate_contact $rules $gate_x $half [expr {$gate_x + $dx}] $y $pad]
+                lappend candidate {*}[gate_reach $frame $rules $column $gate_x $y]
                 lappend xs [expr {$gate_x + $dx}]
+                foreach entry $extra_columns {
+                    lassign $entry other other_x
+                    set other_half [expr {[column_length $other] / 2}]
+                    lappend candidate {*}[gate_contact $rules $other_x $other_half $other_x $y $pad]
+                    lappend candidate {*}[gate_reach $frame $rules $other $other_x $y]
+                    lappend xs $other_x
+                }
             }
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - $strap}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + $strap}]
-            set rise [expr {$port ? $pin_narrow / 2 : $strap}]
             set trunk [list metal1 $x0 [expr {$y - $rise}] $x1 [expr {$y + $rise}]]
             lappend candidate $trunk
-            foreach end $ends {
-                lassign $end name type x bottom top
-                lappend candidate [list metal1 [expr {$x - $strap}] [expr {min($y - $strap, $bottom)}] \
-                    [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
+            if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
+            lappend candidate {*}$straps
+            lappend moves [list [dict create bar $bar shapes $candidate] [expr {$port ? [lrange $trunk 1 end] : ""}]]
+            lappend taken $y
+            if {[llength $moves] >= $choices} {
+                return $moves
             }
-            if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $width $rules]} continue
-            commit layout $net $candidate
-            if {$port} {
-                lappend pins [list $net {*}[lrange $trunk 1 end]]
-            }
-            return
+            break
+        }
         }
     }
-    return -code error "cmos: no free row for $net"
+
+    return $moves
 }
 
 proc cmos::label_pins {layout pins netlist} {

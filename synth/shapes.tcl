@@ -25,13 +25,29 @@ proc shapes::distance {a b} {
 
 # Shapes of other nets on LAYER closer than SPACE to the box.
 proc shapes::conflicts {layout layer net box space} {
-    set found {}
-    foreach shape $layout {
-        lassign $shape other_layer other_net
-        if {$other_layer ne $layer || $other_net eq $net} {
-            continue
+    variable indexed
+    variable index
+    # the layers of the last layout asked about are kept apart, because the
+    # router asks about one layout many times
+    if {![info exists indexed] || $indexed ne $layout} {
+        set index {}
+        foreach shape $layout {
+            dict lappend index [lindex $shape 0] $shape
         }
-        if {[distance $box [lrange $shape 2 5]] < $space - 1e-6} {
+        set indexed $layout
+    }
+    if {![dict exists $index $layer]} {
+        return {}
+    }
+    lassign $box x0 y0 x1 y1
+    set found {}
+    foreach shape [dict get $index $layer] {
+        lassign $shape other_layer other_net bx0 by0 bx1 by1
+        if {$other_net eq $net} continue
+        set dx [expr {max(0.0, max($bx0 - $x1, $x0 - $bx1))}]
+        if {$dx >= $space} continue
+        set dy [expr {max(0.0, max($by0 - $y1, $y0 - $by1))}]
+        if {hypot($dx, $dy) < $space - 1e-6} {
             lappend found $shape
         }
     }

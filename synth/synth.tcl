@@ -1,7 +1,7 @@
 # Run inside magic -dnull -noconsole with the PDK's magicrc; EL_CELL names the cell.
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
-              synth/frame.tcl synth/tap.tcl synth/cmos.tcl} {
+              synth/frame.tcl synth/tap.tcl synth/cmos.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 
@@ -21,7 +21,7 @@ proc synthesise {root cell} {
             tap::draw $frame $rules $netlist
         }
         el_bbl_* {
-            return -code error "synth: no generator for dual-rail cells yet"
+            bbl::draw $frame $rules $netlist
         }
         default {
             cmos::draw $frame $rules $netlist

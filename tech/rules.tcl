@@ -43,6 +43,8 @@ namespace eval rules {
         Act_c
         Mn_a
         Mn_b
+        Mn_c
+        Mn_d
         V1_a
         V1_b
         V1_c

@@ -126,4 +126,25 @@ test draw-1.4 {a source tied to the wrong rail is refused} -setup {
     removeFile wrong_rail.spice
 } -returnCodes error -match glob -result {*VDD reaches a NMOS source or drain*}
 
+test draw-2.1 {two-layer mode straps nand2 on Metal2 and keeps M1.b, Mn.b and Gat.b} -body {
+    set built [cmos::layout $frame $rules [load_case nand2] [dict create metal2 1 lift 1 tracks 1]]
+    set layout [dict get $built layout]
+    list [expr {[llength [lsearch -all -index 0 $layout metal2]] > 0}] \
+         [expr {[closest $layout metal1] >= [rules::get $rules M1_b] - 1e-6}] \
+         [expr {[closest $layout metal2] >= [rules::get $rules Mn_b] - 1e-6}] \
+         [expr {[closest $layout poly] >= [rules::get $rules Gat_b] - 1e-6}]
+} -result {1 1 1 1}
+
+test draw-2.2 {a finger narrower than a contact gets a wider diffusion round it} -body {
+    set narrow [dict create cell x ports {A Y VDD VSS} devices [list \
+        [dict create name XN model sg13_lv_nmos nodes {Y A VSS VSS} params {w 0.2u l 0.13u ng 1 m 1}] \
+        [dict create name XP model sg13_lv_pmos nodes {Y A VDD VDD} params {w 0.4u l 0.13u ng 1 m 1}]]]
+    set layout [dict get [cmos::layout $frame $rules $narrow] layout]
+    set tall 0
+    foreach shape [lsearch -all -inline -index 0 $layout ndiff] {
+        if {abs([lindex $shape 5] - [lindex $shape 3] - 0.30) < 1e-6} {incr tall}
+    }
+    set tall
+} -result 2
+
 cleanupTests

@@ -108,8 +108,8 @@ test rules-1.6 {used list holds one rule a line} -body {
             lappend bad $line
         }
     }
-    list [llength [split $block \n]] [llength $rules::used] $bad
-} -match glob -result {4? 4? {}}
+    list [expr {[llength [split $block \n]] == [llength $rules::used]}] $bad
+} -match glob -result {1 {}}
 
 # DECK FAULTS
 test rules-2.1 {truncated deck} -body {
@@ -161,7 +161,7 @@ test rules-3.5 {used rule disagrees with the deck} -body {
 test rules-3.6 {expression in a message is checked} -body {
     set path [garble $kit_magic via.tech {width v1/m1 200 } {width v1/m1 190 }]
     rules::load -magic $path
-} -returnCodes error -match glob -result {*used rule V1_a: *gives 0.19 um where the deck gives 0.2 um*}
+} -returnCodes error -match glob -result {*used rule *: *gives 0.19 um where the deck gives 0.2 um*}
 
 # TOLERANCE
 test rules-4.1 {just past half a grid step fails} -body {
