@@ -83,19 +83,57 @@ proc cmos::breaks {order} {
 # ENDS, when given, are nets wanted on the right side of the last column:
 # the half of a dual-rail cell ends on a net that the mirror shares.
 proc cmos::order {columns {ends {}}} {
-    variable wanted_ends $ends
-    if {[llength $columns] > 8} {
+    if {[llength $columns] > 10} {
         return -code error "cmos: [llength $columns] gate columns are more than the search takes"
     }
     set best ""
     set best_cost 1e9
+    variable visited 0
+
+    # a last column that ends on the wanted nets is fixed first, so the
+    # search proper never tries orders that end anywhere else
+    if {[llength $ends]} {
+        for {set index 0} {$index < [llength $columns]} {incr index} {
+            foreach candidate [flips [lindex $columns $index]] {
+                set good 1
+                foreach type {n p} {
+                    set finger [dict get $candidate $type]
+                    if {$finger ne "" && [dict get $finger right] ni $ends} {
+                        set good 0
+                    }
+                }
+                if {$good} {
+                    set visited 0
+                    search [lreplace $columns $index $index] {} best best_cost [list $candidate]
+                }
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+    }
     search $columns {} best best_cost
     return $best
 }
 
+proc cmos::flips {column} {
+    set result {}
+    foreach flip_n {0 1} {
+        foreach flip_p {0 1} {
+            set candidate $column
+            if {$flip_n} {dict set candidate n [flip [dict get $column n]]}
+            if {$flip_p} {dict set candidate p [flip [dict get $column p]]}
+            if {$candidate ni $result} {
+                lappend result $candidate
+            }
+        }
+    }
+    return $result
+}
+
 # A rail that reaches the other row must be strapped across the channel,
 # which no trunk can pass, so it may only sit at the outer left end.
-proc cmos::cost {placed {complete 0}} {
+proc cmos::cost {placed} {
     set misplaced 0
     foreach {type rail} {n VDD p VSS} {
         set first 1
@@ -110,43 +148,43 @@ proc cmos::cost {placed {complete 0}} {
             set first 0
         }
     }
-    variable wanted_ends
-    set end 0
-    if {[info exists wanted_ends] && [llength $wanted_ends] && [llength $placed]} {
-        foreach type {n p} {
-            set finger [dict get [lindex $placed end] $type]
-            if {$finger ne "" && [dict get $finger right] ni $wanted_ends} {
-                incr end
-            }
-        }
-    }
-    return [expr {[breaks $placed] + 100 * $misplaced + 10 * $end}]
+    return [expr {[breaks $placed] + 100 * $misplaced}]
 }
 
-proc cmos::search {left placed bestVar costVar} {
+proc cmos::search {left placed bestVar costVar {tail {}}} {
     upvar 1 $bestVar best $costVar best_cost
     set cost [cost $placed]
     if {$cost >= $best_cost} {
         return
     }
     if {![llength $left]} {
-        set cost [cost $placed 1]
+        set whole [concat $placed $tail]
+        set cost [cost $whole]
         if {$cost < $best_cost} {
-            set best $placed
+            set best $whole
             set best_cost $cost
         }
         return
     }
+    # equal columns, such as the fingers of one device, are tried once
+    # past a fixed number of steps the best order found so far is kept
+    variable visited
+    if {[incr visited] > 200000 && $best ne ""} {
+        return
+    }
+    set seen {}
     for {set index 0} {$index < [llength $left]} {incr index} {
         set column [lindex $left $index]
+        set signature [list [dict get $column gate]]
+        foreach type {n p} {
+            set finger [dict get $column $type]
+            lappend signature [expr {$finger eq "" ? "" : [lmap key {left right width length} {dict get $finger $key}]}]
+        }
+        if {$signature in $seen} continue
+        lappend seen $signature
         set rest [lreplace $left $index $index]
-        foreach flip_n {0 1} {
-            foreach flip_p {0 1} {
-                set candidate $column
-                if {$flip_n} {dict set candidate n [flip [dict get $column n]]}
-                if {$flip_p} {dict set candidate p [flip [dict get $column p]]}
-                search $rest [linsert $placed end $candidate] best best_cost
-            }
+        foreach candidate [flips $column] {
+            search $rest [linsert $placed end $candidate] best best_cost $tail
         }
     }
 }
@@ -477,8 +515,9 @@ proc cmos::layout {frame rules netlist {options {}}} {
     }
     variable tries 0
     variable failed ""
+    variable deepest 0
     if {![route_all layout $rules $context $jobs 0]} {
-        return -code error "cmos: no routing found after $tries tries, last stuck at $failed"
+        return -code error "cmos: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)"
     }
 
     return [dict create layout $layout pins $pins sites $sites width $width]
@@ -682,7 +721,9 @@ proc cmos::route_all {layoutVar rules context jobs index} {
     set saved_layout $layout
     set saved_pins $pins
     set moves [route_net layout $rules $context $net $ends $gate_columns]
-    if {![llength $moves]} {
+    variable deepest
+    if {![llength $moves] && $index >= $deepest} {
+        set deepest $index
         set failed $net
     }
     foreach move $moves {
@@ -845,7 +886,7 @@ proc cmos::route_net {layoutVar rules context net ends gate_columns} {
     if {[llength $gate_columns]} {
         lassign [lindex $gate_columns 0] column gate_x
         set half [expr {[column_length $column] / 2}]
-        set offsets [steps [expr {2 * $reach}] [expr {[dict get $options tracks] ? $step : $grid}]]
+        set offsets [expr {[dict get $options tracks] ? [steps $reach [expr {2 * $step}]] : [steps [expr {2 * $reach}] $grid]}]
     }
     set rise [expr {$port ? $pin_narrow / 2 : $strap}]
     set taken {}
