@@ -19,17 +19,17 @@ First review
      - el_bbl_buf_x1 in standby (PC = PC_b = 0) with A held at VDD: the true pull-up lifts Y to about 0.55 V and the true boost PMOS conducts from Y into PC, 1.6 uA at ss and 125 C and 20 uA at ff and 125 C.
      - serious
      - A header NMOS from VDD to both pull-ups and a footer NMOS from both pull-downs to VSS, gated by PC_b and shared by both halves.
-     - standby_leakage bench over every input state at tt and ss; not built yet (brief:proof:standby_leakage). The sizing study of el_bbl_buf_x1 repeats the standby probe.
+     - benches/study/standby.cir on the sized schematic: leakage only in every input state, at most 10.7 pA at tt, 0.48 nA at ss and 7.3 nA at ff and 125 C (doc/bbl_study.md). The signoff standby_leakage bench on extracted cells is not built yet (brief:proof:standby_leakage).
    * - R2
      - Swapping every true and false pin maps the mux2 pull-up S D1 + S_N D0 onto S_N D1_N + S D0_N, which is not the false pull-up, so the mirror step rejects a correct el_bbl_mux2_x1.
      - serious
      - The mirror is found as a netlist automorphism that swaps some pin pairs and keeps the rest. For the mux2 it swaps D0, D1 and Y and keeps S and S_N.
-     - synthesiser unit tests on buf, mux2, mux4 and a netlist with no mirror; come with the mirror step (issue of el_bbl_buf_x1).
+     - tests/mirror.test: the buffer swaps A and Y, the fully connected mux2 swaps D0, D1 and Y and keeps S and S_N, swapping S as well has no map, and netlists with no mirror are refused.
    * - R3
      - The mux needs more Metal1 crossings of the axis than a 3.78 um cell leaves, and kit-width rails leave the first track 0.12 um from the rail, below M1.b.
      - serious
      - doc/template.md counts the crossings of every cell and sets the height to 4.62 um. The rail is 0.30 um, so the first track clears it by 0.19 um. PC and PC_b are Metal2 pins on the axis.
-     - doc/template.md; tests/template.test; signoff drc and abutment of el_tap (pass). el_bbl_mux4_x1 does not fit and is pending.
+     - doc/template.md; tests/template.test; tests/mirror.test counts 4, 8 and 16 crossings for buf, mux2 and mux4; signoff drc and abutment of el_tap and el_inv_x1 (pass). el_bbl_mux4_x1 does not fit and is pending.
    * - R4
      - The rule reader stops on the kit as shipped, because Magic and the KLayout values disagree on AFil.b, MFil.a1, MFil.b and Seal.f, Magic gives PWB.f twice and some messages lack a closing quote.
      - serious
@@ -94,12 +94,12 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - el_bbl_mux2_x1 boosted at ss with Y high while its drivers evaluate, so every data pair sits between the rails. Current flows from PC through the boost PMOS, Y, the data devices and Y_N into PC_b, past the header and footer. The probe drew 0.34 uA with every data input at 0.38 V and 8.05 uA at 0.58 V. With selects between the rails too, the current depends on the data by 0.15 uA, about 0.36 fC in a 1 ns boost. Ideal full-swing inputs show 0.6 nA, so a pc_charge bench with ideal drivers misses the path.
      - serious
      - The pc_charge bench must drive every input from an extracted opposite-phase BBL gate on its own metered supplies. PC_b-gated isolation devices at each output cut the probe's current to 0.3 nA in every case. The sizing study decides on them, with their cost in evaluated difference (55 mV to 42 mV in the probe) and in crossings (doc/template.md).
-     - pc_charge with driven inputs; not built yet (brief:proof:boost_path).
+     - pc_charge with driven inputs; not built yet (brief:proof:boost_path). In the sized buffer with real drivers the path drew at most 0.94 uA at ss, 0.19 fC a boost with 0.13 fC of data dependence, and isolation would cost 50 mV of evaluated difference, so the study kept none (doc/bbl_study.md).
    * - S2
      - After standby, the clock that rises first boosts gates that never evaluated, so they latch a value set by mismatch. It passes down the pipeline and the converter stores it as valid, so Z changes at random.
      - serious
-     - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives. Raising PC_b first does not cure it alone, because a gate whose driver has not boosted yet still sees both input rails low.
-     - bbl_chain with a stop and restart, once with PC first and once with PC_b first; not built yet (brief:proof:restart). Probe of an untuned buffer at tt: restarted with PC first and A = A_N = 0, a symmetric cell stays at 0.585 V on both outputs, 1 fF on one output or a 2% wider boost PMOS decides the value, and a 1 mV input offset does not.
+     - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives. We expect, without having simulated it, that raising PC_b first does not cure it alone, because a gate whose driver has not boosted yet still sees both input rails low.
+     - benches/study/restart.cir in the sized ring: with an ideal source in front, every stage carries input-defined data within 3 periods of a restart with either clock first, and the ring keeps its pattern through 1 us of standby at ss (doc/bbl_study.md). The datasheet sequence and the converter's hold are not written yet (brief:proof:restart). Probe of an untuned buffer at tt: restarted with PC first and A = A_N = 0, a symmetric cell stays at 0.585 V on both outputs, 1 fF on one output or a 2% wider boost PMOS decides the value, and a 1 mV input offset does not.
    * - S3
      - An N gate drives a P gate. In the register model the driver's outputs return to zero on the same event at which the P gate samples, so a legal event order samples 0. The Icarus probe latched 0 in every cycle whenever the driver's clock moved first. Output delays hide it only while the driver's fall delay exceeds the clock skew.
      - serious
@@ -109,4 +109,4 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - bbl_chain, the only multi-gate functional bench, has no pass limits, so sign-off passes with a chain that carries wrong bits at ss.
      - serious
      - bbl_chain gets binding rows at tt and ss at 500 MHz: zero wrong bits at every stage and at Z, an evaluated difference of at least 200 mV, and a minimum boosted swing that the sizing study states.
-     - bbl_chain rows in signoff/el_cells.toml with the bench; not built yet (brief:proof:bbl_chain). Not simulated, because the case is about the plan's limits.
+     - benches/bbl_chain.sp prints wrong_bits, min_eval_diff_mV and min_swing_V and passes on the schematic at tt, ss and ff (0 wrong bits, at least 244 mV, at least 1.03 V). The rows (0, at least 200 mV, at least 0.9 V) go into signoff/el_cells.toml with the drawn cell (brief:proof:bbl_chain).

@@ -38,6 +38,25 @@ Gates of one net are first joined by a poly bar across the channel, which passes
 
 Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by V1.a + 2 V1.c1) and meet M1.d.
 
+## Dual-rail cells
+
+The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (buf 4, mux2 8, mux4 16, as in doc/template.md).
+
+synth/bbl.tcl places the left half's devices with the CMOS column search, which also fixes a last column whose right-hand nets the mirror keeps, and appends the mirror images of the columns in reverse order. For the buffer the two middle columns are the boost pairs, so PC_b and PC sit on shared diffusion across the axis, where the template puts their pins. Each device that maps onto itself is drawn as one finger a side.
+
+Routing of a dual-rail cell does not work yet, and el_bbl_buf_x1 is not drawn. We tried two ways and recorded why each fails.
+
+- **Routing one half and mirroring it.** A shape of Y that touches the axis is its own mirror image, which belongs to Y_N, so any net that the mirror does not keep must stay off the axis. The cross-coupled boost pair needs Y and Y_N on both halves, so an exact mirror image of the routing cannot exist. We drew the crossing as a twist next to the axis (Y over on Metal2, Y_N on Metal1), with the boost column beside it. Six nets then had to pass that column, through three Metal1 rows.
+- **Routing the whole cell on the symmetric placement.** The router runs two-layer channel routing here, with Metal1 trunks on the tracks, Metal2 straps and backtracking. Y, Y_N, VE, VF and PC_b each need a trunk across the whole cell. With the study's widths, the header's 1.4 um fingers and the boost devices leave about four clear rows, and the router stops after routing four or five of the eight nets. The placement is also 29 sites wide (64 um2), against 7.26 um2 for sg13g2_buf_1.
+
+The next attempt should use a floorplan made for the gate, not the general router:
+
+- the boost pairs on the axis with their shared sources under the PC and PC_b pins, and the cross-coupling drawn once, as a fixed crossing,
+- the evaluation stack in fewer, lower rows, with wide devices split into fingers,
+- VE and VF joined across the axis on a row kept for them.
+
+The column search grows fast with the number of fingers. On this machine it took 0.4 s for seven half columns, in a trial with the boost devices split into two fingers each. With the header and pull-ups also split, nine columns, it took 120 s, so it now keeps the best order found within 200,000 steps.
+
 ## Results
 
 Run of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19:
