@@ -17,6 +17,8 @@ SITE := build/tech/el_site.lef
 
 .PHONY: all views test check signoff clean
 .DELETE_ON_ERROR:
+# the .mag files are views of their own, not intermediates to delete
+.SECONDARY: $(LAYOUTS:build/gds/%.gds=build/mag/%.mag)
 
 all: $(NETLISTS) $(LAYOUTS) $(MODELS) $(SITE)
 

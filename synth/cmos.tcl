@@ -534,17 +534,9 @@ proc cmos::row_span {frame type width} {
 
 # Centres of a column of cuts at minimum pitch, centred between y0 and y1.
 proc cmos::cut_column {y0 y1 size space grid} {
-    set pitch [expr {ceil(($size + $space) / $grid - 1e-6) * $grid}]
-    set space [expr {$pitch - $size}]
-    set count [expr {int(floor(($y1 - $y0 + $space) / $pitch + 1e-6))}]
-    if {$count < 1} {
+    set ys [paint::cut_centres $y0 $y1 $size $space]
+    if {![llength $ys]} {
         return -code error "cmos: no contact fits in a diffusion [expr {$y1 - $y0}] um high"
-    }
-    set used [expr {$count * $pitch - $space}]
-    set start [expr {round(($y0 + ($y1 - $y0 - $used) / 2 + $size / 2) / $grid) * $grid}]
-    set ys {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend ys [expr {$start + $index * $pitch}]
     }
     return $ys
 }

@@ -29,21 +29,30 @@ proc paint::pin {name index class use layer x0 y0 x1 y1} {
     port use $use
 }
 
-# A row of contact cuts at minimum pitch, centred between x0 and x1. An
-# off-grid spacing is rounded up to the next grid step.
-proc paint::cuts {layer x0 x1 y size space} {
+# Centres of cuts at minimum pitch, centred between from and to, or none
+# if no cut fits. An off-grid spacing is rounded up to the next grid step.
+proc paint::cut_centres {from to size space} {
     variable grid
     set pitch [expr {ceil(($size + $space) / $grid - 1e-6) * $grid}]
     set space [expr {$pitch - $size}]
-    set count [expr {int(floor(($x1 - $x0 + $space) / $pitch + 1e-6))}]
-    if {$count < 1} {
+    set count [expr {int(floor(($to - $from + $space) / $pitch + 1e-6))}]
+    set used [expr {$count * $pitch - $space}]
+    set start [expr {round(($from + ($to - $from - $used) / 2 + $size / 2) / $grid) * $grid}]
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend centres [expr {$start + $index * $pitch}]
+    }
+    return $centres
+}
+
+# A row of contact cuts between x0 and x1 at height y.
+proc paint::cuts {layer x0 x1 y size space} {
+    set centres [cut_centres $x0 $x1 $size $space]
+    if {![llength $centres]} {
         return -code error "paint: no $layer cut fits between $x0 and $x1"
     }
-    set used [expr {$count * $pitch - $space}]
-    set start [expr {round(($x0 + ($x1 - $x0 - $used) / 2) / $grid) * $grid}]
-    for {set index 0} {$index < $count} {incr index} {
-        set left [expr {$start + $index * $pitch}]
-        rect $layer $left [expr {$y - $size / 2}] [expr {$left + $size}] [expr {$y + $size / 2}]
+    foreach x $centres {
+        rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
     }
-    return $count
+    return [llength $centres]
 }
