@@ -6,8 +6,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := el_tap el_inv_x1
-LOGIC_CELLS := el_inv_x1
+CELLS := el_tap el_inv_x1 el_bbl_buf_x1
+LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1
+DUAL_RAIL_CELLS := el_bbl_buf_x1
 SOURCES := tech/rules.tcl tech/rule_exceptions.tcl tech/template.tcl $(wildcard synth/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -15,7 +16,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 SITE := build/tech/el_site.lef
 
-.PHONY: all views test check signoff clean
+.PHONY: all views test check signoff symmetry clean
 .DELETE_ON_ERROR:
 # the .mag files are views of their own, not intermediates to delete
 .SECONDARY: $(LAYOUTS:build/gds/%.gds=build/mag/%.mag)
@@ -63,8 +64,21 @@ test:
 signoff: all
 	signoff run signoff/el_cells.toml
 
+# SYMMETRY
+# True and false nets of each dual-rail cell, from the netlist that signoff
+# extracts. A pair over the limit fails unless signoff/pending lists it.
+symmetry: all
+	@mkdir -p build/symmetry
+	@for cell in $(DUAL_RAIL_CELLS); do \
+	    signoff extract signoff/el_cells.toml $$cell >/dev/null || exit 1; \
+	    tclsh tools/pairs.tcl build/netlist/$$cell.spice >build/symmetry/$$cell.pairs || exit 1; \
+	    echo "== symmetry of $$cell"; \
+	    tclsh tools/symmetry.tcl build/extracted/$$cell.spice build/symmetry/$$cell.pairs signoff/pending || exit 1; \
+	done
+
 check: all
 	tclsh tests/all.tcl
+	$(MAKE) symmetry
 	signoff run signoff/el_cells.toml
 
 clean:

@@ -90,7 +90,7 @@ proc bbl::layout {frame rules netlist} {
     }
     set pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}]
     set built [cmos::layout $frame $rules $netlist [dict create fingers $fingers order $order \
-        metal2 1 lift 1 tracks 1 strict 0 pins $pins]]
+        odd 1 metal2 1 lift 1 tracks 1 strict 0 pins $pins]]
     if {[dict get $built sites] % 2 == 0} {
         return -code error "bbl: [dict get $netlist cell] is [dict get $built sites] sites wide, so no site centre lies on its axis"
     }

@@ -326,6 +326,7 @@ proc cmos::draw {frame rules netlist} {
 #   fingers  the fingers to draw, in place of the netlist's
 #   order    their columns in order, in place of the search's
 #   pins     nets that get a Metal1 pin (default: the ports but the rails)
+#   odd      1: an odd number of sites, so a site centre is the middle
 #   strict   0: a rail may reach either row
 #   metal2   1: straps may run on Metal2 where Metal1 is blocked
 #   lift     1: every strap tries Metal2 first, which keeps the channel's
@@ -335,7 +336,7 @@ proc cmos::draw {frame rules netlist} {
 proc cmos::layout {frame rules netlist {options {}}} {
     variable supplies
     variable pins {}
-    set options [dict merge [dict create fingers "" order "" metal2 0 lift 0 tracks 0 \
+    set options [dict merge [dict create fingers "" order "" odd 0 metal2 0 lift 0 tracks 0 \
         pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}] strict 1] $options]
     set fingers [dict get $options fingers]
     if {$fingers eq ""} {
@@ -368,6 +369,9 @@ proc cmos::layout {frame rules netlist {options {}}} {
     set last [expr {[lindex $xs end] + [column_length [lindex $order end]] / 2 + [column_extension $rules [lindex $order end]]}]
     set content [expr {$last - $first + 2 * $diff_side}]
     set sites [expr {int(ceil($content / $site - 1e-6))}]
+    if {[dict get $options odd] && $sites % 2 == 0} {
+        incr sites
+    }
     set width [expr {$sites * $site}]
     set shift [template::floor [expr {($width - ($last - $first)) / 2 - $first}] [dict get $frame grid]]
     set xs [lmap x $xs {expr {$x + $shift}}]
@@ -469,8 +473,12 @@ proc cmos::layout {frame rules netlist {options {}}} {
             }
         } else {
             # a rail across the other row rises on Metal2, over the trunks
-            set rail [expr {$net eq "VSS" ? 0 : $height}]
-            set straps [metal2_strap $rules $x [expr {($bottom + $top) / 2}] $rail]
+            # the via on the rail stays inside the cell by Mn.b/2, so rows
+            # that share the rail never bring two of them together
+            set reach [expr {[rules::get $rules Mn_b] / 2 + ([rules::get $rules V1_a] + 2 * [rules::get $rules V1_c1]) / 2}]
+            set rail [expr {$net eq "VSS" ? $reach : $height - $reach}]
+            set middle [template::floor [expr {($bottom + $top) / 2}] [dict get $frame grid]]
+            set straps [metal2_strap $rules $x $middle $rail]
         }
         foreach strap $straps {
             shapes::add layout {*}[linsert $strap 1 $net]
@@ -602,10 +610,16 @@ proc cmos::clear {layout net shapes context rules} {
 }
 
 # Via1 with its Metal1 and Metal2 covers, the long cover along DIRECTION.
-proc cmos::via {rules x y direction} {
+# With area, the Metal1 cover alone meets M1.d, for a contact strap that
+# is too small to.
+proc cmos::via {rules x y direction {area 0}} {
     set via [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]}]
     set narrow [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c]}]
     set long [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c1]}]
+    set metal2_long $long
+    if {$area} {
+        set long [template::ceil [expr {max($long, [rules::get $rules M1_d] / $narrow)}] 0.005]
+    }
     set half [expr {$via / 2}]
     set shapes [list [list via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
     if {$direction eq "x"} {
@@ -613,14 +627,15 @@ proc cmos::via {rules x y direction} {
     } else {
         lappend shapes [list metal1 [expr {$x - $narrow / 2}] [expr {$y - $long / 2}] [expr {$x + $narrow / 2}] [expr {$y + $long / 2}]]
     }
-    lappend shapes [list metal2 [expr {$x - $half}] [expr {$y - $long / 2}] [expr {$x + $half}] [expr {$y + $long / 2}]]
+    lappend shapes [list metal2 [expr {$x - $half}] [expr {$y - $metal2_long / 2}] [expr {$x + $half}] [expr {$y + $metal2_long / 2}]]
     return $shapes
 }
 
-# A vertical Metal2 strap from (x, from) to (x, to), with a Via1 at each end.
+# A vertical Metal2 strap from a contact strap at (x, from) to a trunk at
+# (x, to), with a Via1 at each end, its long Metal1 cover along each.
 proc cmos::metal2_strap {rules x from to} {
     set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-    set shapes [concat [via $rules $x $from y] [via $rules $x $to y]]
+    set shapes [concat [via $rules $x $from y 1] [via $rules $x $to x]]
     lappend shapes [list metal2 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]]
     return $shapes
 }
@@ -754,6 +769,9 @@ proc cmos::route_net {layoutVar rules context net ends gate_columns} {
     set cut [rules::get $rules Cnt_a]
     set cut_to_diff [rules::get $rules Cnt_e]
     set strap [expr {[rules::get $rules M1_a] / 2}]
+    # a via on a contact strap sits this far inside its end, so that its
+    # larger Metal1 cover grows over the strap rather than into the channel
+    set sink [expr {([lindex [pin_size $rules] 1] - [rules::get $rules V1_a] - 2 * [rules::get $rules V1_c1]) / 2}]
     set pin [pin_size $rules]
     lassign $pin pin_narrow pin_long
     set port [expr {$net in [dict get $options pins]}]
@@ -870,6 +888,31 @@ proc cmos::route_net {layoutVar rules context net ends gate_columns} {
         return [list [list [dict create bar $bar shapes [list $box]] [expr {$port ? [lrange $box 1 end] : ""}]]]
     }
 
+    # EDGE ROWS
+    # With lift, a net that drives no gate may run on Metal2 along the top or
+    # the bottom edge, where no Metal2 strap reaches. The row keeps Mn.b/2
+    # from the edge, for the flipped row beyond it.
+    if {[dict get $options lift] && ![llength $gate_columns] && [llength $ends] > 1} {
+        set half2 [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
+        set keep [expr {[rules::get $rules Mn_b] / 2}]
+        set height [dict get $frame height]
+        foreach y [list [expr {$keep + $half2}] [expr {$height - $keep - $half2}]] {
+            set x0 [expr {[tcl::mathfunc::min {*}[lmap end $ends {lindex $end 2}]] - $half2}]
+            set x1 [expr {[tcl::mathfunc::max {*}[lmap end $ends {lindex $end 2}]] + $half2}]
+            set candidate [list [list metal2 $x0 [expr {$y - $half2}] $x1 [expr {$y + $half2}]]]
+            foreach end $ends {
+                lassign $end name type x bottom top
+                set landing [expr {$y > $top ? $top - $sink : $bottom + $sink}]
+                lappend candidate {*}[via $rules $x $landing y 1]
+                lappend candidate [list metal2 [expr {$x - $half2}] [expr {min($y, $landing)}] \
+                    [expr {$x + $half2}] [expr {max($y, $landing)}]]
+            }
+            if {[clear $layout $net $candidate $context $rules]} {
+                lappend moves [list [dict create bar {} shapes $candidate] ""]
+            }
+        }
+    }
+
     # TRUNK: a horizontal Metal1 run on one row, a strap from every source and
     # drain, and the gate contact, if any, on the trunk itself. The trunk is
     # the pin, so a gate contact inside it needs only the contact's cover.
@@ -906,7 +949,7 @@ proc cmos::route_net {layoutVar rules context net ends gate_columns} {
                 lassign $end name type x bottom top
                 set straight [list metal1 [expr {$x - $strap}] [expr {min($y - $strap, $bottom)}] \
                     [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
-                set landing [expr {$y > $top ? $top - $pin_long / 2 + $strap : $bottom + $pin_long / 2 - $strap}]
+                set landing [expr {$y > $top ? $top - $sink : $bottom + $sink}]
                 set lifted [metal2_strap $rules $x $landing $y]
                 set long [expr {[dict get $options lift] || [lindex $straight 4] - [lindex $straight 2] > $pitch + 2 * $strap}]
                 set order [expr {$prefer eq "metal2" && $long ? [list $lifted [list $straight]] : [list [list $straight] $lifted]}]

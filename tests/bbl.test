@@ -62,4 +62,13 @@ test bbl-2.2 {the two middle columns share a source the mirror keeps} -body {
     }
 } -result {PC_b PC}
 
+# PAIRS FOR THE SYMMETRY CHECK
+test bbl-3.1 {the buffer's mirror pairs are its two port pairs} -body {
+    exec [info nameofexecutable] [file join $root tools pairs.tcl] [file join $root tests cases netlist el_bbl_buf_x1.spice]
+} -result "A A_N\nY Y_N"
+
+test bbl-3.2 {a netlist with no mirror gives no pairs} -body {
+    exec [info nameofexecutable] [file join $root tools pairs.tcl] [file join $root tests cases netlist el_inv_x1.spice]
+} -returnCodes error -match glob -result {*has no*}
+
 cleanupTests

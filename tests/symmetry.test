@@ -138,7 +138,24 @@ SYMMETRY FAIL}}
 
 test symmetry-5.4 {a wrong argument count exits 2 and fails} -body {
     run [case symmetric.spice]
-} -result {2 {usage: tclsh tools/symmetry.tcl EXTRACTED PAIRS
+} -result {2 {usage: tclsh tools/symmetry.tcl EXTRACTED PAIRS ?PENDING?
 SYMMETRY FAIL}}
+
+# PENDING LIST
+test symmetry-9.1 {a pair over the limit on the pending list is a listed miss} -body {
+    run [file join $cases above.spice] [file join $cases output.pairs] [file join $cases listed_y.pending]
+} -match glob -result {0 {*symmetry.listed_miss = Y*SYMMETRY OPEN}}
+
+test symmetry-9.2 {a pair over the limit that is not listed fails} -body {
+    run [file join $cases above.spice] [file join $cases output.pairs] [file join $cases listed_none.pending]
+} -match glob -result {1 {*SYMMETRY FAIL}}
+
+test symmetry-9.3 {a listed pair that meets the limit is stale and fails} -body {
+    run [file join $cases below.spice] [file join $cases output.pairs] [file join $cases listed_stale.pending]
+} -match glob -result {1 {*symmetry.stale_listing = Y*SYMMETRY FAIL}}
+
+test symmetry-9.4 {a missing pending list fails} -body {
+    run [file join $cases above.spice] [file join $cases output.pairs] [file join $cases missing.pending]
+} -match glob -result {2 {*SYMMETRY FAIL}}
 
 cleanupTests

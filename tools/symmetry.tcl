@@ -242,19 +242,66 @@ proc symmetry::report {result} {
 }
 
 # COMMAND LINE
+# A pair above the limit may stand on the pending list as
+# symmetry:CELL:PAIR; a listed pair that meets the limit is stale.
+proc symmetry::listed {result path} {
+    set keys {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^symmetry:(\S+):(\S+)\s} "$line " -> cell pair] && $cell eq [dict get $result cell]} {
+            lappend keys $pair
+        }
+    }
+    set misses {}
+    set unlisted {}
+    set stale {}
+    foreach row [dict get $result pairs] {
+        set over [expr {[dict get $row mismatch_pct] > [dict get $result limit_pct]}]
+        set name [dict get $row true]
+        if {$over && $name in $keys} {
+            lappend misses $name
+        } elseif {$over} {
+            lappend unlisted $name
+        } elseif {$name in $keys} {
+            lappend stale $name
+        }
+    }
+    return [dict create misses $misses unlisted $unlisted stale $stale]
+}
+
 proc symmetry::main {arguments} {
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh tools/symmetry.tcl EXTRACTED PAIRS"
+    if {[llength $arguments] ni {2 3}} {
+        puts stderr "usage: tclsh tools/symmetry.tcl EXTRACTED PAIRS ?PENDING?"
         puts "SYMMETRY FAIL"
         return 2
     }
-    if {[catch {check {*}$arguments} result]} {
+    if {[catch {check {*}[lrange $arguments 0 1]} result]} {
         puts stderr $result
         puts "SYMMETRY FAIL"
         return 2
     }
-    puts [report $result]
-    return [expr {[dict get $result pass] ? 0 : 1}]
+    if {[llength $arguments] == 2} {
+        puts [report $result]
+        return [expr {[dict get $result pass] ? 0 : 1}]
+    }
+    if {[catch {listed $result [lindex $arguments 2]} gate]} {
+        puts stderr $gate
+        puts "SYMMETRY FAIL"
+        return 2
+    }
+    set lines [lrange [split [report $result] \n] 0 end-1]
+    foreach name [dict get $gate misses] {
+        lappend lines "symmetry.listed_miss = $name"
+    }
+    foreach name [dict get $gate stale] {
+        lappend lines "symmetry.stale_listing = $name"
+    }
+    puts [join $lines \n]
+    if {[llength [dict get $gate unlisted]] || [llength [dict get $gate stale]]} {
+        puts "SYMMETRY FAIL"
+        return 1
+    }
+    puts [expr {[llength [dict get $gate misses]] ? "SYMMETRY OPEN" : "SYMMETRY PASS"}]
+    return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
