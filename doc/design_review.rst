@@ -24,7 +24,7 @@ First review
      - Swapping every true and false pin maps the mux2 pull-up S D1 + S_N D0 onto S_N D1_N + S D0_N, which is not the false pull-up, so the mirror step rejects a correct el_bbl_mux2_x1.
      - serious
      - The mirror is found as a netlist automorphism that swaps some pin pairs and keeps the rest. For the mux2 it swaps D0, D1 and Y and keeps S and S_N.
-     - tests/mirror.test: the buffer swaps A and Y, the fully connected mux2 swaps D0, D1 and Y and keeps S and S_N, swapping S as well has no map, and netlists with no mirror are refused.
+     - tests/mirror.test: the buffer swaps A and Y, the fully connected mux2 swaps D0, D1 and Y and keeps S and S_N, swapping S as well has no map, and netlists with no mirror are refused. el_bbl_buf_x1 is drawn on that mirror and passes signoff's lvs.
    * - R3
      - The mux needs more Metal1 crossings of the axis than a 3.78 um cell leaves, and kit-width rails leave the first track 0.12 um from the rail, below M1.b.
      - serious
@@ -104,7 +104,7 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - An N gate drives a P gate. In the register model the driver's outputs return to zero on the same event at which the P gate samples, so a legal event order samples 0. The Icarus probe latched 0 in every cycle whenever the driver's clock moved first. Output delays hide it only while the driver's fall delay exceeds the clock skew.
      - serious
      - Model each BBL gate as a latch that follows its inputs during evaluation (PC pin low, PC_b pin high) while every input pair is complementary and holds otherwise, with outputs PC & q and PC & !q. In the probe this passed a pattern through four stages at every skew tried.
-     - Verilog and Liberty model of el_bbl_buf_x1 and a cascade of opposite-phase gates with skew; not built yet (brief:proof:model_race).
+     - cells/el_bbl_buf_x1.v is the evaluation latch; signoff's logic check agrees with the extracted cell at tt and ss on the configured vectors. The Liberty latch and a simulated cascade with skew are not written yet (brief:proof:model_race).
    * - S4
      - bbl_chain, the only multi-gate functional bench, has no pass limits, so sign-off passes with a chain that carries wrong bits at ss.
      - serious

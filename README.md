@@ -9,18 +9,19 @@ Every cell starts as an xschem schematic in cells/. The exported netlist is the 
 On a machine with the PDK in $PDK_ROOT (default /opt/pdk) and the tools below on PATH:
 
     make          # builds the library under build/
-    make check    # runs the unit tests and the full sign-off
+    make check    # runs the unit tests, the symmetry check and the full sign-off
 
 `make views` copies the LEF and Verilog views just built into the committed lef/, verilog/ and tech/el_site.lef. CI rebuilds them and compares.
 
 ## State
 
-el_tap and el_inv_x1 are drawn so far. el_bbl_buf_x1 is sized (doc/bbl_study.md) and has its schematic, but the synthesiser does not route it yet (doc/synth.md). Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap, el_inv_x1 and el_bbl_buf_x1 are drawn so far. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
 |---|---|---|---|---|---|---|
 | el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass | open, no bench yet |
 | el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
+| el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
 
 doc/synth.md describes the synthesiser, doc/template.md the cell frame, doc/bbl_study.md the sizing of the BBL buffer and doc/design_review.rst the review of the plan. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 

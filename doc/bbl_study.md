@@ -215,3 +215,16 @@ Before the final runs we searched widths at random with the cell under test driv
 - Mismatch was not simulated. The restart runs use perfectly matched cells.
 - The charge spread at ss is just above 0.1 of sg13g2_buf_1's spread for PC and for all three supplies together. It comes from the recover tail, which no width that we tried removes without losing the 200 mV.
 - The highest evaluate-phase level (0.88 V at ss, 1.02 V at ff -40 C) is the figure that the converter must clear.
+
+## Sign-off model
+
+cells/el_bbl_buf_x1.v models the buffer as the evaluation latch of the second review (doc/probes, case 3): q follows A while PC is low, PC_b is high and A differs from A_N, and Y = PC & q, Y_N = PC & !q. We ran `signoff run signoff/el_cells.toml --only logic` on the drawn cell with these settings in its `[[cell]]` entry:
+
+| setting | value | why |
+|---|---|---|
+| legal | `A ^ A_N` | a dual-rail input pair is always complementary |
+| vectors | evaluate with A=1, boost, evaluate with A=0, boost, evaluate with A=1, boost, evaluate again, boost | each evaluation step is marked `?`, because the outputs sit between the rails then |
+
+signoff compared Y and Y_N on the four boost steps at tt and ss and found them in agreement with the model, with no `levels` or `bias` setting. It did not judge the evaluation steps, and it never drives both rails of A low, so it does not test the latch's hold during evaluation, which the real gate does not have either: its outputs are evaluated anew in every cycle.
+
+The drawn cell uses the widths above. Header, footer and bridge keep ng=2, one finger a side.

@@ -42,20 +42,29 @@ Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by 
 
 The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (buf 4, mux2 8, mux4 16, as in doc/template.md).
 
-synth/bbl.tcl places the left half's devices with the CMOS column search, which also fixes a last column whose right-hand nets the mirror keeps, and appends the mirror images of the columns in reverse order. For the buffer the two middle columns are the boost pairs, so PC_b and PC sit on shared diffusion across the axis, where the template puts their pins. Each device that maps onto itself is drawn as one finger a side.
+### Placement
 
-Routing of a dual-rail cell does not work yet, and el_bbl_buf_x1 is not drawn. We tried two ways and recorded why each fails.
+synth/bbl.tcl places the left half's devices with the CMOS column search and appends the mirror images of the columns in reverse order. Each device that maps onto itself becomes one finger a side. The search fixes first a last column whose right-hand nets the mirror keeps, so in the buffer the two middle columns are the boost pairs and PC_b and PC lie on diffusion shared across the axis. The cell has an odd number of sites, so the axis is a site centre.
 
-- **Routing one half and mirroring it.** A shape of Y that touches the axis is its own mirror image, which belongs to Y_N, so any net that the mirror does not keep must stay off the axis. The cross-coupled boost pair needs Y and Y_N on both halves, so an exact mirror image of the routing cannot exist. We drew the crossing as a twist next to the axis (Y over on Metal2, Y_N on Metal1), with the boost column beside it. Six nets then had to pass that column, through three Metal1 rows.
-- **Routing the whole cell on the symmetric placement.** The router runs two-layer channel routing here, with Metal1 trunks on the tracks, Metal2 straps and backtracking. Y, Y_N, VE, VF and PC_b each need a trunk across the whole cell. With the study's widths, the header's 1.4 um fingers and the boost devices leave about four clear rows, and the router stops after routing four or five of the eight nets. The placement is also 29 sites wide (64 um2), against 7.26 um2 for sg13g2_buf_1.
+### Routing
 
-The next attempt should use a floorplan made for the gate, not the general router:
+The devices are placed symmetrically, but the wires are not mirrored. A shape of Y that touches the axis would be its own mirror image, which belongs to Y_N, so the cross-coupled boost pair cannot be routed as an exact mirror image. We tried routing one half, mirroring it and twisting Y and Y_N at the axis. Six nets then had to pass the boost column through three Metal1 rows, and that approach was dropped.
 
-- the boost pairs on the axis with their shared sources under the PC and PC_b pins, and the cross-coupling drawn once, as a fixed crossing,
-- the evaluation stack in fewer, lower rows, with wide devices split into fingers,
-- VE and VF joined across the axis on a row kept for them.
+The whole cell is routed at once as a two-layer channel:
 
-The column search grows fast with the number of fingers. On this machine it took 0.4 s for seven half columns, in a trial with the boost devices split into two fingers each. With the header and pull-ups also split, nine columns, it took 120 s, so it now keeps the best order found within 200,000 steps.
+- every source and drain reaches its net on a Metal2 strap with a Via1 at each end,
+- each net has one Metal1 trunk on the template's tracks (half-tracks next), with gate contacts on it,
+- a net that drives no gate may instead run on Metal2 along the top or bottom edge of the cell, Mn.b/2 inside it (VE and VF in the buffer),
+- a via on a contact strap sits inside the strap's end and its Metal1 cover meets M1.d, which the short contact straps of the bridge do not,
+- rails that cross the other row rise on Metal2 to a via kept Mn.b/2 inside the cell edge.
+
+Nets are routed in turn, each on the first of ten candidate rows that is clear, and a net with no clear row makes the nets before it try their next rows, up to 20,000 tries.
+
+Notes:
+- The Y and Y_N trunks lie on different rows with different neighbours. Their extracted capacitances differ by 7.2% (limit 2%), which stands as a listed miss in signoff/pending.
+- PC and PC_b are Metal1 pins on their trunks, not the Metal2 pins on the axis that the template describes.
+- The two-layer mode does not route the two-stage buffer in tests/cases/netlist, which the plain mode routes. This is listed in signoff/pending.
+- The column search grows fast with the number of fingers. It keeps the best order found within 200,000 steps. On this machine the buffer's six half columns took 0.2 s, and a trial with nine (header and pull-ups split) took 120 s before the bound was set.
 
 ## Results
 
@@ -65,6 +74,9 @@ Run of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19:
 |---|---|---|---|---|---|
 | el_tap | 2 | 4.44 um2 | none | | 0.5 s |
 | el_inv_x1 | 3 | 6.65 um2 | sg13g2_inv_1 | 5.44 um2 | 2.2 s |
+| el_bbl_buf_x1 | 21 | 46.57 um2 | sg13g2_buf_1 | 7.26 um2 | 1.2 s |
+
+el_bbl_buf_x1 holds fourteen transistors and takes the place of a latch and a buffer, so it cannot be compared with sg13g2_buf_1 alone. Its width comes from the study's 1.4 um header fingers and the 1.0 um bridge gate, which set the tallest and widest columns. Its symmetry figures (make symmetry, from the netlist of `signoff extract`) are 0.8% for A and A_N and 7.2% for Y and Y_N.
 
 el_inv_x1 (W = 0.74 um N, 1.10 um P, L = 0.13 um) is three sites wide like sg13g2_inv_1. It is 22% larger because the frame is 4.62 um high rather than 3.78 um. A single contacted transistor needs 0.81 um of diffusion and 0.21 um of side keep-out, which two sites (0.96 um) do not hold. The area figures are signoff's (lvs check), the times are Magic's run per cell on this machine, eight cores, one Magic run at a time.
 
