@@ -11,6 +11,7 @@ Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folde
 | el_tap, rule reader and template | 1 | 28 s | 34 s |
 | el_inv_x1, CMOS synthesiser | 2 | 41 s | 46 s |
 | mirror step, symmetry check, BBL study (no new drawn cell) | 2 | 42 s | 53 s |
+| el_bbl_buf_x1 drawn, symmetry run in `make check` | 3 | 53 s | 76 s |
 
 Stages of the first two-core run, timed one by one in the same clone with `taskset -c 0,1`:
 
