@@ -314,7 +314,6 @@ proc cmos::runs {order xs type} {
 
 # DRAWING
 proc cmos::draw {frame rules netlist} {
-    variable pins
     set built [layout $frame $rules $netlist]
     frame::draw $frame [dict get $built sites] $netlist
     shapes::paint [dict get $built layout]
