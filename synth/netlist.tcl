@@ -9,24 +9,7 @@ proc netlist::read {path} {
     set text [::read $channel]
     close $channel
 
-    # JOIN CONTINUATIONS
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                return -code error "netlist: $path:$number continues nothing"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+    set lines [lines $path $text]
 
     # SUBCIRCUIT
     set cell ""
@@ -86,6 +69,29 @@ proc netlist::device {path number words} {
     set model [lindex $nodes end]
     set nodes [lrange $nodes 0 end-1]
     return [dict create name [lindex $words 0] model $model nodes $nodes params $params]
+}
+
+# Non-blank, non-comment lines of a SPICE text as {number line}, with
+# continuation lines joined to the line before them.
+proc netlist::lines {path text} {
+    set lines {}
+    set number 0
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                return -code error "netlist: $path:$number continues nothing"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
 }
 
 # SPICE number with an optional scale suffix.

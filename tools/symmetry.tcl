@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] synth netlist.tcl]
+
 namespace eval symmetry {
     variable limit_pct 2.0
 }
@@ -38,24 +40,7 @@ proc symmetry::fold {net} {
 proc symmetry::read_extracted {path} {
     set text [slurp $path]
 
-    # join continuations
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                return -code error "symmetry: $path:$number continues nothing"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+    set lines [netlist::lines $path $text]
 
     set cell ""
     set closed 0
