@@ -16,10 +16,11 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 SITE := build/tech/el_site.lef
 
-.PHONY: all views test check signoff symmetry clean
+.PHONY: all views test check signoff symmetry pictures pdk-root clean
 .DELETE_ON_ERROR:
-# the .mag files are views of their own, not intermediates to delete
-.SECONDARY: $(LAYOUTS:build/gds/%.gds=build/mag/%.mag)
+# Built files are views of their own, never intermediates to delete, so a
+# cell that is not in CELLS keeps its .mag too.
+.SECONDARY:
 
 all: $(NETLISTS) $(LAYOUTS) $(MODELS) $(SITE)
 
@@ -80,6 +81,19 @@ check: all
 	tclsh tests/all.tcl
 	$(MAKE) symmetry
 	signoff run signoff/el_cells.toml
+
+# PICTURES
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PICTURES := $(CELLS:%=build/png/%.png)
+
+pictures: $(PICTURES)
+
+build/png/%.png: build/gds/%.gds tools/render.py
+	@mkdir -p $(@D)
+	klayout -b -r tools/render.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
+
+pdk-root:
+	@echo $(PDK_ROOT)
 
 clean:
 	rm -rf build

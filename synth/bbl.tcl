@@ -1,11 +1,7 @@
 namespace eval bbl {}
 
 proc bbl::draw {frame rules netlist} {
-    set built [layout $frame $rules $netlist]
-    frame::draw $frame [dict get $built sites] $netlist
-    shapes::paint [dict get $built layout]
-    cmos::label_pins [dict get $built layout] [dict get $built pins] $netlist
-    return [dict get $built width]
+    cmos::paint_cell $frame [layout $frame $rules $netlist] $netlist
 }
 
 # The half's devices: the left member of each mirror pair, and each device
@@ -43,6 +39,7 @@ proc bbl::half_devices {netlist sides} {
 # middle columns share the diffusion of a net that the mirror keeps.
 proc bbl::columns {netlist} {
     set mirror [mirror::find $netlist]
+    puts [mirror::describe [dict get $netlist cell] $mirror]
     set sides [mirror::sides $netlist $mirror]
     set image [dict get $mirror nets]
     set half [dict create cell [dict get $netlist cell] ports [dict get $netlist ports] \
@@ -89,8 +86,8 @@ proc bbl::layout {frame rules netlist} {
         }
     }
     set pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}]
-    set built [cmos::layout $frame $rules $netlist [dict create fingers $fingers order $order \
-        odd 1 metal2 1 lift 1 tracks 1 strict 0 pins $pins]]
+    set built [cmos::layout $frame $rules $netlist [dict create fingers $fingers order $order pins $pins \
+        odd_sites 1 cross_rails 1 metal2_straps 1 metal2_first 1 track_rows 1]]
     if {[dict get $built sites] % 2 == 0} {
         return -code error "bbl: [dict get $netlist cell] is [dict get $built sites] sites wide, so no site centre lies on its axis"
     }

@@ -1,5 +1,7 @@
 namespace eval cmos {
     variable supplies {n VSS p VDD}
+    variable most_columns 10        ;# largest column search
+    variable most_steps 200000      ;# search steps before the best order so far is kept
 }
 
 # FINGERS
@@ -83,8 +85,9 @@ proc cmos::breaks {order} {
 # ENDS, when given, are nets wanted on the right side of the last column:
 # the half of a dual-rail cell ends on a net that the mirror shares.
 proc cmos::order {columns {ends {}}} {
-    if {[llength $columns] > 10} {
-        return -code error "cmos: [llength $columns] gate columns are more than the search takes"
+    variable most_columns
+    if {[llength $columns] > $most_columns} {
+        return -code error "cmos: [llength $columns] gate columns are more than the $most_columns that the search takes"
     }
     set best ""
     set best_cost 1e9
@@ -169,7 +172,8 @@ proc cmos::search {left placed bestVar costVar {tail {}}} {
     # equal columns, such as the fingers of one device, are tried once
     # past a fixed number of steps the best order found so far is kept
     variable visited
-    if {[incr visited] > 200000 && $best ne ""} {
+    variable most_steps
+    if {[incr visited] > $most_steps && $best ne ""} {
         return
     }
     set seen {}
@@ -227,9 +231,7 @@ proc cmos::contacted {netlist fingers net} {
 proc cmos::place {order rules netlist fingers} {
     set gate_space [rules::get $rules Gat_b]
     set cut [rules::get $rules Cnt_a]
-    set cut_gate [rules::get $rules Cnt_f]
     set diff_space [rules::get $rules Act_b]
-    set extension [end_extension $rules]
 
     set xs {}
     set previous ""
@@ -314,29 +316,37 @@ proc cmos::runs {order xs type} {
 
 # DRAWING
 proc cmos::draw {frame rules netlist} {
-    set built [layout $frame $rules $netlist]
+    paint_cell $frame [layout $frame $rules $netlist] $netlist
+}
+
+# Paints a built cell in its frame and labels its pins. Returns the width.
+proc cmos::paint_cell {frame built netlist} {
     frame::draw $frame [dict get $built sites] $netlist
     shapes::paint [dict get $built layout]
     label_pins [dict get $built layout] [dict get $built pins] $netlist
     return [dict get $built width]
 }
 
-# Shapes, pins and width of a cell, before anything is painted. Options:
-#   fingers  the fingers to draw, in place of the netlist's
-#   order    their columns in order, in place of the search's
-#   pins     nets that get a Metal1 pin (default: the ports but the rails)
-#   odd      1: an odd number of sites, so a site centre is the middle
-#   strict   0: a rail may reach either row
-#   metal2   1: straps may run on Metal2 where Metal1 is blocked
-#   lift     1: every strap tries Metal2 first, which keeps the channel's
-#            Metal1 for trunks (two-layer channel routing)
-#   tracks   1: trunks try the Metal1 tracks first, which packs them, and
-#            gates that no poly bar joins each get a contact on the trunk
+# LAYOUT
+# Shapes, pins and width of a cell, before anything is painted.
 proc cmos::layout {frame rules netlist {options {}}} {
-    variable supplies
-    variable pins {}
-    set options [dict merge [dict create fingers "" order "" odd 0 metal2 0 lift 0 tracks 0 \
-        pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}] strict 1] $options]
+    set defaults [dict create \
+        fingers       "" \
+        order         "" \
+        pins          [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}] \
+        odd_sites     0 \
+        cross_rails   0 \
+        metal2_straps 0 \
+        metal2_first  0 \
+        track_rows    0]
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            return -code error "cmos: unknown layout option $key (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    set options [dict merge $defaults $options]
+
+    # FINGERS AND COLUMNS
     set fingers [dict get $options fingers]
     if {$fingers eq ""} {
         set fingers [fingers $netlist]
@@ -347,38 +357,53 @@ proc cmos::layout {frame rules netlist {options {}}} {
     }
     set xs [place $order $rules $netlist $fingers]
 
-    set cut [rules::get $rules Cnt_a]
-    set cut_space [rules::get $rules Cnt_b]
-    set cut_diff [rules::get $rules Cnt_c]
-    set cut_gate [rules::get $rules Cnt_f]
-    set cut_poly [rules::get $rules Cnt_d]
-    set cut_to_diff [rules::get $rules Cnt_e]
-    set endcap [rules::get $rules Gat_c]
-    set m1_space [rules::get $rules M1_b]
-    set m1_cover [rules::get $rules M1_c1]
-    set poly_space [rules::get $rules Gat_b]
-    set poly_diff [rules::get $rules Gat_d]
-    set extension [end_extension $rules]
-    set diff_side [dict get $frame diff_side]
-    set site [dict get $frame site_width]
-
     # CELL WIDTH
-    # Content is centred in a whole number of sites.
+    lassign [fit $frame $rules $order $xs [dict get $options odd_sites]] sites width xs
+
+    # DIFFUSION, GATES AND CONTACTS
+    set layout [shapes::new]
+    set terminals [devices layout $frame $rules $netlist $fingers $order $xs]
+
+    # SUPPLY STRAPS
+    supply_straps layout $frame $rules $terminals [dict get $options cross_rails]
+
+    # POLY THROUGH THE CHANNEL
+    channel_poly layout $frame $rules $order $xs
+
+    # SIGNAL NETS
+    set context [dict create width $width options $options frame $frame]
+    set pins [route::run layout $rules $context [route::jobs $netlist $fingers $order $xs $terminals]]
+
+    return [dict create layout $layout pins $pins sites $sites width $width]
+}
+
+# Sites of the cell and gate x shifted so that the content is centred in
+# a whole number of sites: {sites width xs}.
+proc cmos::fit {frame rules order xs odd} {
+    set site [dict get $frame site_width]
     set first [expr {[lindex $xs 0] - [column_length [lindex $order 0]] / 2 - [column_extension $rules [lindex $order 0]]}]
     set last [expr {[lindex $xs end] + [column_length [lindex $order end]] / 2 + [column_extension $rules [lindex $order end]]}]
-    set content [expr {$last - $first + 2 * $diff_side}]
+    set content [expr {$last - $first + 2 * [dict get $frame diff_side]}]
     set sites [expr {int(ceil($content / $site - 1e-6))}]
-    if {[dict get $options odd] && $sites % 2 == 0} {
+    if {$odd && $sites % 2 == 0} {
         incr sites
     }
     set width [expr {$sites * $site}]
     set shift [template::floor [expr {($width - ($last - $first)) / 2 - $first}] [dict get $frame grid]]
-    set xs [lmap x $xs {expr {$x + $shift}}]
+    return [list $sites $width [lmap x $xs {expr {$x + $shift}}]]
+}
 
-    set layout [shapes::new]
+# Diffusion, poly and contacted source and drain regions of every run.
+# Returns the terminals, each {net type x bottom top} of its contact strap.
+proc cmos::devices {layoutVar frame rules netlist fingers order xs} {
+    upvar 1 $layoutVar layout
+    set cut [rules::get $rules Cnt_a]
+    set cut_space [rules::get $rules Cnt_b]
+    set cut_diff [rules::get $rules Cnt_c]
+    set endcap [rules::get $rules Gat_c]
+    set m1_cover [rules::get $rules M1_c1]
+    set poly_diff [rules::get $rules Gat_d]
     set terminals {}
-
-    # DIFFUSION, GATES AND CONTACTS
     foreach type {n p} {
         foreach run [runs $order $xs $type] {
             # A finger that is wider than its neighbour stops Gat.d short of the
@@ -452,16 +477,20 @@ proc cmos::layout {frame rules netlist {options {}}} {
             }
         }
     }
+    return $terminals
+}
 
-    # SUPPLY STRAPS
-    # VSS runs down to its rail and VDD up to its own. A CMOS cell has VSS
-    # only on N and VDD only on P; the header of a BBL gate has VDD on N.
+# VSS runs down to its rail and VDD up to its own. A CMOS cell has VSS
+# only on N and VDD only on P; the header of a BBL gate has VDD on N.
+proc cmos::supply_straps {layoutVar frame rules terminals cross_rails} {
+    upvar 1 $layoutVar layout
+    variable supplies
+    set cut [rules::get $rules Cnt_a]
     set height [dict get $frame height]
-    set context [dict create width $width options $options frame $frame]
     foreach terminal $terminals {
         lassign $terminal net type x bottom top
         if {$net ni [dict values $supplies]} continue
-        if {$net ne [dict get $supplies $type] && [dict get $options strict]} {
+        if {$net ne [dict get $supplies $type] && !$cross_rails} {
             return -code error "cmos: $net reaches a [string toupper $type]MOS source or drain"
         }
         if {$net eq [dict get $supplies $type]} {
@@ -477,14 +506,16 @@ proc cmos::layout {frame rules netlist {options {}}} {
             set reach [expr {[rules::get $rules Mn_b] / 2 + ([rules::get $rules V1_a] + 2 * [rules::get $rules V1_c1]) / 2}]
             set rail [expr {$net eq "VSS" ? $reach : $height - $reach}]
             set middle [template::floor [expr {($bottom + $top) / 2}] [dict get $frame grid]]
-            set straps [metal2_strap $rules $x $middle $rail]
+            set straps [route::metal2_strap $rules $x $middle $rail]
         }
-        foreach strap $straps {
-            shapes::add layout {*}[linsert $strap 1 $net]
-        }
+        route::commit layout $net $straps
     }
+}
 
-    # POLY THROUGH THE CHANNEL
+# Poly of a column with both an N and a P finger runs across the channel.
+proc cmos::channel_poly {layoutVar frame rules order xs} {
+    upvar 1 $layoutVar layout
+    set endcap [rules::get $rules Gat_c]
     foreach column $order x $xs {
         set n [dict get $column n]
         set p [dict get $column p]
@@ -494,40 +525,6 @@ proc cmos::layout {frame rules netlist {options {}}} {
         set bottom [expr {[lindex [row_span $frame p [dict get $p width]] 0] - $endcap}]
         shapes::add layout poly [dict get $column gate] [expr {$x - $half}] $top [expr {$x + $half}] $bottom
     }
-
-    # SIGNAL NETS
-    # Least freedom first: nets of sources and drains only, then nets that
-    # also drive a gate, then inputs, whose gate contact can go anywhere.
-    set gated [lsort -unique [lmap column $order {dict get $column gate}]]
-    set drained [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
-    set nets {}
-    foreach group {0 1 2} {
-        foreach net [signal_nets $netlist $fingers] {
-            set kind [expr {$net ni $gated ? 0 : ($net in $drained ? 1 : 2)}]
-            if {$kind == $group} {
-                lappend nets $net
-            }
-        }
-    }
-    set jobs {}
-    foreach net $nets {
-        set ends [lsearch -all -inline -index 0 $terminals $net]
-        set gate_columns {}
-        foreach column $order x $xs {
-            if {[dict get $column gate] eq $net && ([dict get $column n] ne "" || [dict get $column p] ne "")} {
-                lappend gate_columns [list $column $x]
-            }
-        }
-        lappend jobs [list $net $ends $gate_columns]
-    }
-    variable tries 0
-    variable failed ""
-    variable deepest 0
-    if {![route_all layout $rules $context $jobs 0]} {
-        return -code error "cmos: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)"
-    }
-
-    return [dict create layout $layout pins $pins sites $sites width $width]
 }
 
 proc cmos::row_span {frame type width} {
@@ -569,442 +566,6 @@ proc cmos::signal_nets {netlist fingers} {
         }
     }
     return [lsort $nets]
-}
-
-# ROUTING
-# Keep-outs from the cell sides, so that abutted cells keep their spacing.
-proc cmos::inside {box width layer rules} {
-    lassign $box x0 y0 x1 y1
-    set space [dict create metal1 M1_b metal2 Mn_b poly Gat_b]
-    set keep [expr {[rules::get $rules [dict get $space $layer]] / 2}]
-    expr {$x0 >= $keep - 1e-6 && $x1 <= $width - $keep + 1e-6}
-}
-
-# Shapes of NET clear of other nets and of the cell sides.
-proc cmos::clear {layout net shapes context rules} {
-    set width [dict get $context width]
-    set m1_space [rules::get $rules M1_b]
-    set poly_space [rules::get $rules Gat_b]
-    set poly_diff [expr {max([rules::get $rules Gat_d], [rules::get $rules Cnt_e] - [rules::get $rules Cnt_d])}]
-    foreach shape $shapes {
-        lassign $shape layer x0 y0 x1 y1
-        set box [list $x0 $y0 $x1 $y1]
-        if {$layer eq "via1"} continue
-        if {![inside $box $width $layer $rules]} {
-            return 0
-        }
-        if {$layer eq "metal1"} {
-            if {[llength [shapes::conflicts $layout metal1 $net $box $m1_space]]} {return 0}
-        } elseif {$layer eq "metal2"} {
-            if {[llength [shapes::conflicts $layout metal2 $net $box [rules::get $rules Mn_b]]]} {return 0}
-        } else {
-            if {[llength [shapes::conflicts $layout poly $net $box $poly_space]]} {return 0}
-            foreach diff {ndiff pdiff} {
-                # a pad over or beside diffusion of any net would form or touch a gate
-                if {[llength [shapes::conflicts $layout $diff "" $box $poly_diff]]} {return 0}
-            }
-        }
-    }
-    return 1
-}
-
-# Via1 with its Metal1 and Metal2 covers, the long cover along DIRECTION.
-# With area, the Metal1 cover alone meets M1.d, for a contact strap that
-# is too small to.
-proc cmos::via {rules x y direction {area 0}} {
-    set via [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]}]
-    set narrow [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c]}]
-    set long [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c1]}]
-    set metal2_long $long
-    if {$area} {
-        set long [template::ceil [expr {max($long, [rules::get $rules M1_d] / $narrow)}] 0.005]
-    }
-    set half [expr {$via / 2}]
-    set shapes [list [list via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
-    if {$direction eq "x"} {
-        lappend shapes [list metal1 [expr {$x - $long / 2}] [expr {$y - $narrow / 2}] [expr {$x + $long / 2}] [expr {$y + $narrow / 2}]]
-    } else {
-        lappend shapes [list metal1 [expr {$x - $narrow / 2}] [expr {$y - $long / 2}] [expr {$x + $narrow / 2}] [expr {$y + $long / 2}]]
-    }
-    lappend shapes [list metal2 [expr {$x - $half}] [expr {$y - $metal2_long / 2}] [expr {$x + $half}] [expr {$y + $metal2_long / 2}]]
-    return $shapes
-}
-
-# A vertical Metal2 strap from a contact strap at (x, from) to a trunk at
-# (x, to), with a Via1 at each end, its long Metal1 cover along each.
-proc cmos::metal2_strap {rules x from to} {
-    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-    set shapes [concat [via $rules $x $from y 1] [via $rules $x $to x]]
-    lappend shapes [list metal2 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]]
-    return $shapes
-}
-
-# Channel between the N and P diffusion, where gate contacts and trunks go.
-proc cmos::channel {layout} {
-    set low 0
-    set high 1e9
-    foreach shape $layout {
-        lassign $shape layer net x0 y0 x1 y1
-        if {$layer eq "ndiff"} {set low [expr {max($low, $y1)}]}
-        if {$layer eq "pdiff"} {set high [expr {min($high, $y0)}]}
-    }
-    return [list $low $high]
-}
-
-# Offsets 0, +g, -g, +2g ... up to limit.
-proc cmos::steps {limit grid} {
-    set values {0.0}
-    for {set k 1} {$k * $grid <= $limit + 1e-9} {incr k} {
-        lappend values [expr {$k * $grid}] [expr {-$k * $grid}]
-    }
-    return $values
-}
-
-# Shapes of a gate contact at (cx, cy) for a gate column at x.
-proc cmos::gate_contact {rules x half cx cy pin} {
-    set cut [rules::get $rules Cnt_a]
-    set pad [expr {$cut / 2 + [rules::get $rules Cnt_d]}]
-    lassign $pin narrow long
-    return [list \
-        [list poly [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]] \
-        [list poly [expr {min($x - $half, $cx - $pad)}] [expr {$cy - $pad}] \
-            [expr {max($x + $half, $cx + $pad)}] [expr {$cy + $pad}]] \
-        [list metal1 [expr {$cx - $narrow / 2}] [expr {$cy - $long / 2}] \
-            [expr {$cx + $narrow / 2}] [expr {$cy + $long / 2}]] \
-        [list pc [expr {$cx - $cut / 2}] [expr {$cy - $cut / 2}] [expr {$cx + $cut / 2}] [expr {$cy + $cut / 2}]]]
-}
-
-# Poly that carries a gate column on to row y, where its own poly stops
-# at the endcap of a lone N or P finger.
-proc cmos::gate_reach {frame rules column x y} {
-    set half [expr {[column_length $column] / 2}]
-    set pad [expr {[rules::get $rules Cnt_a] / 2 + [rules::get $rules Cnt_d]}]
-    set endcap [rules::get $rules Gat_c]
-    set n [dict get $column n]
-    set p [dict get $column p]
-    set shapes {}
-    if {$n ne "" && $p eq ""} {
-        set top [expr {[lindex [row_span $frame n [dict get $n width]] 1] + $endcap}]
-        if {$y + $pad > $top} {
-            lappend shapes [list poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$y + $pad}]]
-        }
-    } elseif {$p ne "" && $n eq ""} {
-        set bottom [expr {[lindex [row_span $frame p [dict get $p width]] 0] - $endcap}]
-        if {$y - $pad < $bottom} {
-            lappend shapes [list poly [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] $bottom]
-        }
-    }
-    return $shapes
-}
-
-proc cmos::commit {layoutVar net candidate} {
-    upvar 1 $layoutVar layout
-    foreach shape $candidate {
-        shapes::add layout {*}[linsert $shape 1 $net]
-    }
-}
-
-# ROUTER
-# Nets are routed in turn, each on the first of a few candidate rows that is
-# clear. When a net finds none, the nets before it try their next rows. The
-# search stops after a fixed number of tries.
-namespace eval cmos {
-    variable choices 10
-    variable budget 20000
-    variable step 0.02     ;# search step of rows and contact offsets
-}
-
-proc cmos::route_all {layoutVar rules context jobs index} {
-    upvar 1 $layoutVar layout
-    variable pins
-    variable tries
-    variable budget
-    variable failed
-    if {$index == [llength $jobs]} {
-        return 1
-    }
-    lassign [lindex $jobs $index] net ends gate_columns
-    set saved_layout $layout
-    set saved_pins $pins
-    set moves [route_net layout $rules $context $net $ends $gate_columns]
-    variable deepest
-    if {![llength $moves] && $index >= $deepest} {
-        set deepest $index
-        set failed $net
-    }
-    foreach move $moves {
-        if {[incr tries] > $budget} {
-            return 0
-        }
-        lassign $move shapes pin
-        set layout $saved_layout
-        foreach shape [dict get [lindex $move 0] bar] {
-            shapes::add layout {*}[linsert $shape 1 $net]
-        }
-        commit layout $net [dict get [lindex $move 0] shapes]
-        set pins $saved_pins
-        if {$pin ne ""} {
-            lappend pins [list $net {*}$pin]
-        }
-        if {[route_all layout $rules $context $jobs [expr {$index + 1}]]} {
-            return 1
-        }
-    }
-    set layout $saved_layout
-    set pins $saved_pins
-    return 0
-}
-
-# Candidate moves of one net, best first: each {{bar SHAPES shapes SHAPES} PIN}.
-proc cmos::route_net {layoutVar rules context net ends gate_columns} {
-    upvar 1 $layoutVar layout
-    variable choices
-    set moves {}
-    set bar {}
-    set frame [dict get $context frame]
-    set width [dict get $context width]
-    set options [dict get $context options]
-    set grid [dict get $frame grid]
-    set cut [rules::get $rules Cnt_a]
-    set cut_to_diff [rules::get $rules Cnt_e]
-    set strap [expr {[rules::get $rules M1_a] / 2}]
-    # a via on a contact strap sits this far inside its end, so that its
-    # larger Metal1 cover grows over the strap rather than into the channel
-    set sink [expr {([lindex [pin_size $rules] 1] - [rules::get $rules V1_a] - 2 * [rules::get $rules V1_c1]) / 2}]
-    set pin [pin_size $rules]
-    lassign $pin pin_narrow pin_long
-    set port [expr {$net in [dict get $options pins]}]
-    lassign [channel $layout] low high
-    set middle [expr {($low + $high) / 2}]
-    set reach [dict get $frame m1_pitch]
-
-    if {![llength $ends] && !$port} {
-        return [list [list [dict create bar {} shapes {}] ""]]
-    }
-
-    # POLY BAR
-    # Gates of one net are joined by a poly bar across the channel, which
-    # passes under Metal1 straps, so the net needs one gate contact.
-    if {[llength $gate_columns] > 1} {
-        set half [expr {[column_length [lindex $gate_columns 0 0]] / 2}]
-        set x0 [expr {[lindex $gate_columns 0 1] - $half}]
-        set x1 [expr {[lindex $gate_columns end 1] + $half}]
-        set spread [expr {[dict get $options tracks] ? [dict get $frame height] / 2 - [dict get $frame m1_pitch] : ($high - $low) / 2}]
-        foreach dy [steps $spread $grid] {
-            set y [template::floor [expr {$middle + $dy}] $grid]
-            set strip [list poly $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
-            if {![dict get $options tracks] && ([lindex $strip 2] < $low || [lindex $strip 4] > $high)} continue
-            set shapes [list $strip]
-            foreach entry $gate_columns {
-                lappend shapes {*}[gate_reach $frame $rules {*}$entry $y]
-            }
-            if {![clear $layout $net $shapes $context $rules]} continue
-            set layout_with_bar $layout
-            commit layout_with_bar $net $shapes
-            set bar $shapes
-            set bar_row $y
-            set gate_columns [lrange $gate_columns 0 0]
-            break
-        }
-    }
-    # gates that no bar joins each get a contact on the trunk
-    set extra_columns [lrange $gate_columns 1 end]
-    if {[llength $extra_columns] && ![dict get $options tracks]} {
-        return {}
-    }
-    if {[info exists layout_with_bar]} {
-        set layout $layout_with_bar
-    }
-
-    # CANDIDATE ROWS
-    # Trunks and gate contacts go on the template's Metal1 tracks, nearest
-    # the middle of the channel first, then half way between two tracks,
-    # then anywhere on the search step. A gate contact keeps Cnt.e from the
-    # diffusion.
-    set lowest [expr {$low + $cut_to_diff + $cut / 2}]
-    set highest [expr {$high - $cut_to_diff - $cut / 2}]
-    set pitch [dict get $frame m1_pitch]
-    set height [dict get $frame height]
-    set wide [dict get $options tracks]
-    set bottom [expr {$wide ? $pitch : $low}]
-    set top [expr {$wide ? $height - $pitch : $high}]
-    variable step
-    set lattices [expr {[dict get $options tracks] ? [list $pitch [expr {$pitch / 2}]] : [list $step]}]
-    set rows {}
-    foreach lattice $lattices {
-        set found {}
-        for {set k [expr {int(ceil($bottom / $lattice - 1e-6))}]} {$k * $lattice <= $top + 1e-6} {incr k} {
-            set y [template::floor [expr {$k * $lattice}] $grid]
-            if {$y in $rows} continue
-            # with tracks, a gate contact anywhere clear of the diffusion will do
-            if {[llength $gate_columns] && ![dict get $options tracks] && ($y < $lowest - 1e-6 || $y > $highest + 1e-6)} continue
-            lappend found [list [expr {abs($y - $middle)}] $y]
-        }
-        lappend rows {*}[lmap entry [lsort -real -index 0 $found] {lindex $entry 1}]
-    }
-    set columns [lmap end $ends {lindex $end 2}]
-    foreach entry $extra_columns {
-        lappend columns [lindex $entry 1]
-    }
-    if {![llength $columns] && [llength $gate_columns]} {
-        lappend columns [lindex $gate_columns 0 1]
-    }
-    set columns [lsort -unique -real $columns]
-
-    # GATE ONLY: a contact whose Metal1 pad is the pin
-    if {![llength $ends] && ![llength $extra_columns]} {
-        lassign [lindex $gate_columns 0] column x
-        set half [expr {[column_length $column] / 2}]
-        foreach dx [steps [expr {2 * $reach}] $grid] {
-            foreach y $rows {
-                set candidate [gate_contact $rules $x $half [expr {$x + $dx}] $y $pin]
-                lappend candidate {*}[gate_reach $frame $rules $column $x $y]
-                if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
-                lappend moves [list [dict create bar $bar shapes $candidate] [lrange [lindex $candidate 2] 1 end]]
-                if {[llength $moves] >= $choices} {
-                    return $moves
-                }
-                break
-            }
-        }
-        return $moves
-    }
-
-    # SOURCES AND DRAINS IN ONE COLUMN, NO GATE: a straight strap
-    if {![llength $gate_columns] && [llength $columns] == 1} {
-        set x [lindex $columns 0]
-        set bottom [tcl::mathfunc::min {*}[lmap end $ends {lindex $end 3}]]
-        set top [tcl::mathfunc::max {*}[lmap end $ends {lindex $end 4}]]
-        if {$top - $bottom < $pin_long} {
-            set bottom [expr {($top + $bottom - $pin_long) / 2}]
-            set top [expr {$bottom + $pin_long}]
-        }
-        set half [expr {($port ? $pin_narrow : $cut) / 2}]
-        set box [list metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
-        if {![clear $layout $net [list $box] $context $rules]} {
-            return {}
-        }
-        return [list [list [dict create bar $bar shapes [list $box]] [expr {$port ? [lrange $box 1 end] : ""}]]]
-    }
-
-    # EDGE ROWS
-    # With lift, a net that drives no gate may run on Metal2 along the top or
-    # the bottom edge, where no Metal2 strap reaches. The row keeps Mn.b/2
-    # from the edge, for the flipped row beyond it.
-    if {[dict get $options lift] && ![llength $gate_columns] && [llength $ends] > 1} {
-        set half2 [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-        set keep [expr {[rules::get $rules Mn_b] / 2}]
-        set height [dict get $frame height]
-        foreach y [list [expr {$keep + $half2}] [expr {$height - $keep - $half2}]] {
-            set x0 [expr {[tcl::mathfunc::min {*}[lmap end $ends {lindex $end 2}]] - $half2}]
-            set x1 [expr {[tcl::mathfunc::max {*}[lmap end $ends {lindex $end 2}]] + $half2}]
-            set candidate [list [list metal2 $x0 [expr {$y - $half2}] $x1 [expr {$y + $half2}]]]
-            foreach end $ends {
-                lassign $end name type x bottom top
-                set landing [expr {$y > $top ? $top - $sink : $bottom + $sink}]
-                lappend candidate {*}[via $rules $x $landing y 1]
-                lappend candidate [list metal2 [expr {$x - $half2}] [expr {min($y, $landing)}] \
-                    [expr {$x + $half2}] [expr {max($y, $landing)}]]
-            }
-            if {[clear $layout $net $candidate $context $rules]} {
-                lappend moves [list [dict create bar {} shapes $candidate] ""]
-            }
-        }
-    }
-
-    # TRUNK: a horizontal Metal1 run on one row, a strap from every source and
-    # drain, and the gate contact, if any, on the trunk itself. The trunk is
-    # the pin, so a gate contact inside it needs only the contact's cover.
-    set pad [list [expr {$cut + 2 * [rules::get $rules M1_c]}] [expr {$cut + 2 * [rules::get $rules M1_c1]}]]
-    set offsets {0.0}
-    if {[llength $gate_columns]} {
-        lassign [lindex $gate_columns 0] column gate_x
-        set half [expr {[column_length $column] / 2}]
-        set offsets [expr {[dict get $options tracks] ? [steps $reach [expr {2 * $step}]] : [steps [expr {2 * $reach}] $grid]}]
-    }
-    set rise [expr {$port ? $pin_narrow / 2 : $strap}]
-    set taken {}
-    set core_x0 [expr {[tcl::mathfunc::min {*}$columns] - $strap}]
-    set core_x1 [expr {[tcl::mathfunc::max {*}$columns] + $strap}]
-    foreach y $rows {
-        # candidates on rows a Metal1 pitch apart, so a retry really differs
-        set near 0
-        foreach row $taken {
-            if {abs($row - $y) < [dict get $frame m1_pitch] / 2} {set near 1}
-        }
-        if {$near} continue
-        set core [list metal1 $core_x0 [expr {$y - $rise}] $core_x1 [expr {$y + $rise}]]
-        if {![clear $layout $net [list $core] $context $rules]} continue
-
-        # each source or drain reaches the trunk on Metal1, or on Metal2
-        # where a Metal1 strap would cut another net's trunk. Where Metal2 is
-        # allowed, a strap longer than a track pitch is first tried on it,
-        # because a long Metal1 strap walls off the channel for later nets.
-        set variants {}
-        foreach prefer [expr {[dict get $options metal2] ? {metal2 metal1} : {metal1}}] {
-            set straps {}
-            set reached 1
-            foreach end $ends {
-                lassign $end name type x bottom top
-                set straight [list metal1 [expr {$x - $strap}] [expr {min($y - $strap, $bottom)}] \
-                    [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
-                set landing [expr {$y > $top ? $top - $sink : $bottom + $sink}]
-                set lifted [metal2_strap $rules $x $landing $y]
-                set long [expr {[dict get $options lift] || [lindex $straight 4] - [lindex $straight 2] > $pitch + 2 * $strap}]
-                set order [expr {$prefer eq "metal2" && $long ? [list $lifted [list $straight]] : [list [list $straight] $lifted]}]
-                set done 0
-                foreach option $order {
-                    if {$option eq $lifted && ![dict get $options metal2]} continue
-                    if {[clear $layout $net $option $context $rules]} {
-                        lappend straps {*}$option
-                        set done 1
-                        break
-                    }
-                }
-                if {!$done} {
-                    set reached 0
-                    break
-                }
-            }
-            if {$reached && $straps ni $variants} {
-                lappend variants $straps
-            }
-        }
-        if {![llength $variants]} continue
-
-        foreach straps $variants {
-        foreach dx $offsets {
-            set candidate {}
-            set xs $columns
-            if {[llength $gate_columns]} {
-                set candidate [gate_contact $rules $gate_x $half [expr {$gate_x + $dx}] $y $pad]
-                lappend candidate {*}[gate_reach $frame $rules $column $gate_x $y]
-                lappend xs [expr {$gate_x + $dx}]
-                foreach entry $extra_columns {
-                    lassign $entry other other_x
-                    set other_half [expr {[column_length $other] / 2}]
-                    lappend candidate {*}[gate_contact $rules $other_x $other_half $other_x $y $pad]
-                    lappend candidate {*}[gate_reach $frame $rules $other $other_x $y]
-                    lappend xs $other_x
-                }
-            }
-            set x0 [expr {[tcl::mathfunc::min {*}$xs] - $strap}]
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + $strap}]
-            set trunk [list metal1 $x0 [expr {$y - $rise}] $x1 [expr {$y + $rise}]]
-            lappend candidate $trunk
-            if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
-            lappend candidate {*}$straps
-            lappend moves [list [dict create bar $bar shapes $candidate] [expr {$port ? [lrange $trunk 1 end] : ""}]]
-            lappend taken $y
-            if {[llength $moves] >= $choices} {
-                return $moves
-            }
-            break
-        }
-        }
-    }
-
-    return $moves
 }
 
 proc cmos::label_pins {layout pins netlist} {

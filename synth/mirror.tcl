@@ -1,6 +1,6 @@
 namespace eval mirror {
     variable transistors {sg13_lv_nmos sg13_lv_pmos}
-    variable unrouted {VDD VSS PC PC_b}
+    variable no_axis_track {VDD VSS PC PC_b}   ;# nets that need no Metal1 track at the axis
 }
 
 # PORTS AND TERMINALS
@@ -112,11 +112,49 @@ proc mirror::find {netlist} {
         set which [expr {[llength $outputs] ? " that swaps the outputs ([join $outputs {, }])" : ""}]
         return -code error "mirror: $cell has no mirror: no swap of port pairs$which maps the netlist onto itself"
     }
-    if {[llength $found] > 1} {
-        set swaps [lmap entry $found {list [dict get $entry swapped]}]
-        return -code error "mirror: $cell has no single mirror: [llength $found] swaps of equal size hold ([join $swaps {, }])"
+    if {[llength $found] == 1} {
+        return [dict replace [lindex $found 0] held [list [list [dict get [lindex $found 0] swapped] ""]]]
     }
-    return [lindex $found 0]
+    return [rank $netlist $found]
+}
+
+# Of several swaps of equal size that hold, the one with the fewest axis
+# crossings is taken, then the one whose ports come first. The others are
+# kept under held, with their crossings, for the synthesis log.
+proc mirror::rank {netlist found} {
+    set ports [dict get $netlist ports]
+    set keyed {}
+    foreach entry $found {
+        set crossings [llength [dict get [sides $netlist $entry] crossing]]
+        set positions [lsort -integer [lmap port [dict get $entry swapped] {lsearch -exact $ports $port}]]
+        lappend keyed [list $crossings $positions $entry]
+    }
+    set keyed [lsort -command mirror::compare $keyed]
+    set held [lmap key $keyed {list [dict get [lindex $key 2] swapped] [lindex $key 0]}]
+    return [dict replace [lindex $keyed 0 2] held $held]
+}
+
+proc mirror::compare {a b} {
+    if {[lindex $a 0] != [lindex $b 0]} {
+        return [expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}]
+    }
+    foreach x [lindex $a 1] y [lindex $b 1] {
+        if {$x != $y} {
+            return [expr {$x < $y ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+# One line for the synthesis log: the swap taken and any others that held.
+proc mirror::describe {cell mirror} {
+    set held [dict get $mirror held]
+    set line "mirror: $cell swaps [join [dict get $mirror swapped] {, }]"
+    if {[llength $held] > 1} {
+        set others [lmap entry $held {format "{%s} %d crossings" [join [lindex $entry 0] {, }] [lindex $entry 1]}]
+        append line ", first of [llength $held] that hold by fewest axis crossings, then port order ([join $others {; }])"
+    }
+    return $line
 }
 
 # AUTOMORPHISM
@@ -295,7 +333,7 @@ proc mirror::search {state net_map device_map} {
 
 # SIDES
 proc mirror::sides {netlist mirror} {
-    variable unrouted
+    variable no_axis_track
     set images [dict get $mirror devices]
     set devices {}
     foreach device [dict get $netlist devices] {
@@ -335,7 +373,7 @@ proc mirror::sides {netlist mirror} {
         }
         foreach terminal [terminals [dict get $devices $name]] {
             lassign $terminal class net
-            if {$net in $unrouted} continue
+            if {$net in $no_axis_track} continue
             dict lappend touches $net [list $index $member]
             if {![dict exists $gates_only $net]} {
                 dict set gates_only $net 1

@@ -47,7 +47,7 @@ proc netlist::read {path} {
     if {!$closed} {
         return -code error "netlist: $path has no .ends"
     }
-    return [dict create cell $cell ports $ports devices $devices]
+    return [dict create cell $cell ports $ports devices $devices path $path]
 }
 
 proc netlist::device {path number words} {
@@ -68,7 +68,7 @@ proc netlist::device {path number words} {
     }
     set model [lindex $nodes end]
     set nodes [lrange $nodes 0 end-1]
-    return [dict create name [lindex $words 0] model $model nodes $nodes params $params]
+    return [dict create name [lindex $words 0] model $model nodes $nodes params $params line $number]
 }
 
 # Non-blank, non-comment lines of a SPICE text as {number line}, with
@@ -113,6 +113,14 @@ proc netlist::number {params key {default ""}} {
     return [expr {double($value)}]
 }
 
+# File and line of a device, where the netlist was read from a file.
+proc netlist::where {netlist device} {
+    if {![dict exists $netlist path] || ![dict exists $device line]} {
+        return [dict get $netlist cell]
+    }
+    return "[dict get $netlist path]:[dict get $device line]"
+}
+
 # MODELS AND CONNECTIVITY
 # Pins of each known model, in netlist order.
 namespace eval netlist {
@@ -138,17 +146,23 @@ proc netlist::check {netlist required} {
     foreach device [dict get $netlist devices] {
         set name [dict get $device name]
         set model [dict get $device model]
+        set where [where $netlist $device]
         if {![dict exists $models $model]} {
-            return -code error "netlist: $cell $name uses the unknown model $model"
+            set known [dict keys $models]
+            return -code error "netlist: $where: $cell $name uses the unknown model $model\
+                (known: [join [lrange $known 0 end-1] {, }] and [lindex $known end])"
         }
         set pins [dict get $models $model]
         if {[llength [dict get $device nodes]] != [llength $pins]} {
-            return -code error "netlist: $cell $name has [llength [dict get $device nodes]] nodes, $model takes [llength $pins]"
+            return -code error "netlist: $where: $cell $name has [llength [dict get $device nodes]] nodes, $model takes [llength $pins]"
         }
         if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
             foreach key {w l} {
-                if {[number [dict get $device params] $key] <= 0} {
-                    return -code error "netlist: $cell $name has no positive $key"
+                if {[catch {number [dict get $device params] $key} value]} {
+                    return -code error "netlist: $where: $cell $name: [string map {{netlist: } {}} $value]"
+                }
+                if {$value <= 0} {
+                    return -code error "netlist: $where: $cell $name has no positive $key"
                 }
             }
         }

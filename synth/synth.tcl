@@ -1,14 +1,23 @@
-# Run inside magic -dnull -noconsole with the PDK's magicrc; EL_CELL names the cell.
+# Run inside magic -dnull -noconsole with the PDK's magicrc. EL_CELL names the
+# cell, EL_BUILD the build folder (default build/ of the project).
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
-              synth/frame.tcl synth/tap.tcl synth/cmos.tcl synth/mirror.tcl synth/bbl.tcl} {
+              synth/frame.tcl synth/tap.tcl synth/cmos.tcl synth/route.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 
-proc synthesise {root cell} {
-    set netlist [netlist::read [file join $root build netlist $cell.spice]]
+# Every file that a synthesis of CELL writes, including the signed-off GDS
+# that synth/psd_band.py makes from Magic's.
+proc outputs {build cell} {
+    list [file join $build mag $cell.mag] [file join $build lef $cell.lef] \
+        [file join $build gds $cell.magic.gds] [file join $build gds $cell.band] \
+        [file join $build gds $cell.gds]
+}
+
+proc synthesise {build cell} {
+    set netlist [netlist::read [file join $build netlist $cell.spice]]
     if {[dict get $netlist cell] ne $cell} {
-        return -code error "synth: build/netlist/$cell.spice holds [dict get $netlist cell]"
+        return -code error "synth: [file join $build netlist $cell.spice] holds [dict get $netlist cell]"
     }
     netlist::check $netlist {VDD VSS}
     set rules [rules::load]
@@ -29,11 +38,11 @@ proc synthesise {root cell} {
     }
 
     # WRITE
-    file mkdir [file join $root build mag] [file join $root build lef] [file join $root build gds]
+    file mkdir [file join $build mag] [file join $build lef] [file join $build gds]
     # Magic names a cell after the path it is saved to, so save from its folder.
-    cd [file join $root build mag]
+    cd [file join $build mag]
     save $cell
-    set lef [file join $root build lef $cell.lef]
+    set lef [file join $build lef $cell.lef]
     lef write $lef
     set channel [open $lef r]
     set text [read $channel]
@@ -44,8 +53,8 @@ proc synthesise {root cell} {
     close $channel
 
     # Magic's GDS gets the pSD band in a second step (synth/psd_band.py).
-    gds write [file join $root build gds $cell.magic.gds]
-    set channel [open [file join $root build gds $cell.band] w]
+    gds write [file join $build gds $cell.magic.gds]
+    set channel [open [file join $build gds $cell.band] w]
     puts $channel [property el_psd_band]
     close $channel
 }
@@ -54,8 +63,16 @@ if {![info exists env(EL_CELL)]} {
     puts stderr "synth: set EL_CELL to the cell name"
     exit 1
 }
-if {[catch {synthesise $root $env(EL_CELL)} message]} {
-    puts stderr "synth: $env(EL_CELL) failed: $message\n$::errorInfo"
+set cell $env(EL_CELL)
+set build [expr {[info exists env(EL_BUILD)] ? [file normalize $env(EL_BUILD)] : [file join $root build]}]
+
+# A failed run must not leave an earlier layout that could pass for this one,
+# so the cell's outputs go before drawing starts and again on failure.
+file delete -- {*}[outputs $build $cell]
+if {[catch {synthesise $build $cell} message]} {
+    set trace $::errorInfo
+    file delete -- {*}[outputs $build $cell]
+    puts stderr "synth: $cell failed: $message\n$trace"
     exit 1
 }
 quit -noprompt

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/shapes.tcl synth/cmos.tcl
-              synth/mirror.tcl synth/bbl.tcl} {
+              synth/route.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 set buffer [netlist::read [file join $root tests cases netlist el_bbl_buf_x1.spice]]
@@ -21,11 +21,11 @@ test bbl-1.1 {a self-mirrored device keeps half its fingers and width a side} -b
     set mirror [mirror::find $buffer]
     set devices [bbl::half_devices $buffer [mirror::sides $buffer $mirror]]
     lmap device $devices {
-        if {[dict get $device name] ni {XMHDR XMBR}} continue
+        if {[dict get $device name] ni {XHEADER XBRIDGE}} continue
         set params [dict get $device params]
         format "%s %g %s" [dict get $device name] [netlist::number $params w] [dict get $params ng]
     }
-} -result {{XMHDR 1.4e-06 1} {XMBR 1.5e-07 1}}
+} -result {{XHEADER 1.4e-06 1} {XBRIDGE 1.5e-07 1}}
 
 test bbl-1.2 {seven devices a half: four of the pairs and three self-mirrored} -body {
     set mirror [mirror::find $buffer]

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
-              synth/frame.tcl synth/cmos.tcl} {
+              synth/frame.tcl synth/cmos.tcl synth/route.tcl} {
     source [file join $root $file]
 }
 set cases [file join $root tests cases netlist]
@@ -45,12 +45,12 @@ proc closest {layout layer} {
 
 # NETLIST CHECKS
 foreach {name file message} {
-    1.1 unknown_model.spice  {*unknown model sg13_hv_nmos*}
+    1.1 unknown_model.spice  {*/unknown_model.spice:3: el_inv_x1 XMN uses the unknown model sg13_hv_nmos (known: sg13_lv_nmos, sg13_lv_pmos, ntap1 and ptap1)}
     1.2 floating_gate.spice  {*gate net B of XMP floats*}
     1.3 missing_port.spice   {*has no port VSS*}
     1.4 unused_port.spice    {*port Z reaches no device*}
-    1.5 node_count.spice     {*XMP has 3 nodes, sg13_lv_pmos takes 4*}
-    1.6 bad_number.spice     {*w=1.1x is not a number*}
+    1.5 node_count.spice     {*/node_count.spice:2: el_inv_x1 XMP has 3 nodes, sg13_lv_pmos takes 4}
+    1.6 bad_number.spice     {*/bad_number.spice:2: el_inv_x1 XMP: w=1.1x is not a number}
 } {
     test check-$name "netlist check refuses $file" -body {
         netlist::check [netlist::read [file join $cases $file]] {VDD VSS}
@@ -127,7 +127,7 @@ test draw-1.4 {a source tied to the wrong rail is refused} -setup {
 } -returnCodes error -match glob -result {*VDD reaches a NMOS source or drain*}
 
 test draw-2.1 {two-layer mode straps nand2 on Metal2 and keeps M1.b, Mn.b and Gat.b} -body {
-    set built [cmos::layout $frame $rules [load_case nand2] [dict create metal2 1 lift 1 tracks 1]]
+    set built [cmos::layout $frame $rules [load_case nand2] [dict create metal2_straps 1 metal2_first 1 track_rows 1]]
     set layout [dict get $built layout]
     list [expr {[llength [lsearch -all -index 0 $layout metal2]] > 0}] \
          [expr {[closest $layout metal1] >= [rules::get $rules M1_b] - 1e-6}] \
@@ -146,5 +146,9 @@ test draw-2.2 {a finger narrower than a contact gets a wider diffusion round it}
     }
     set tall
 } -result 2
+
+test draw-2.3 {a layout option under an old or unknown name is refused} -body {
+    cmos::layout $frame $rules [load_case el_inv_x1] [dict create odd 1]
+} -returnCodes error -result {cmos: unknown layout option odd (known: fingers, order, pins, odd_sites, cross_rails, metal2_straps, metal2_first, track_rows)}
 
 cleanupTests

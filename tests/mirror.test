@@ -6,7 +6,7 @@ foreach file {synth/netlist.tcl synth/mirror.tcl} {
     source [file join $root $file]
 }
 set cases [file join $root tests cases mirror]
-set cells {el_bbl_buf_x1 el_bbl_mux2_x1 el_bbl_mux4_x1 buf_exchanged}
+set cells {el_bbl_buf_x1 el_bbl_mux2_x1 el_bbl_mux4_x1 buf_exchanged el_bbl_xor2_x1}
 
 proc load_case {name} {
     netlist::read [file join $::cases $name.spice]
@@ -82,14 +82,14 @@ test map-1.1 {the device map is an involution} -body {
         }
         llength $wrong
     }
-} -result {0 0 0 0}
+} -result {0 0 0 0 0}
 
 test map-1.2 {the net map takes every device onto its image} -body {
     lmap cell $cells {
         set netlist [load_case $cell]
         llength [inconsistencies $netlist [mirror::find $netlist]]
     }
-} -result {0 0 0 0}
+} -result {0 0 0 0 0}
 
 test map-1.3 {the net map covers every net once} -body {
     set mirror [mirror::find [load_case el_bbl_mux2_x1]]
@@ -127,9 +127,6 @@ test reject-2.5 {gate and bulk may not exchange under the map} -body {
     mirror::find [edited el_bbl_buf_x1 {{XUP_N VE A_N Y_N VSS} {XUP_N VE VSS Y_N A_N}}]
 } -returnCodes error -match glob -result {mirror: el_bbl_buf_x1 has no mirror: *}
 
-test reject-2.6 {two largest swaps that both hold are refused} -body {
-    mirror::find [load_case xnor_pullup]
-} -returnCodes error -result {mirror: el_xnor_pullup has no single mirror: 2 swaps of equal size hold ({A Y}, {B Y})}
 
 # The select devices map onto themselves with S and S_N fixed, so the mirror
 # cannot see a select finger on the wrong rail. It keeps S fixed and accepts
@@ -138,6 +135,44 @@ test reject-2.7 {a mux2 with S_N on an S finger still mirrors with S fixed} -bod
     set mirror [mirror::find [load_case mux2_select_exchanged]]
     list [dict get $mirror swapped] [dict get $mirror nets S] [dict get $mirror devices XUPS1]
 } -result {{D0 D1 Y} S XUPS1}
+
+# SEVERAL MIRRORS
+# The XOR gate is symmetric in A and B, so swapping A with Y and swapping
+# B with Y both hold. Swapping A leaves B and B_N to cross the axis,
+# swapping B leaves the four inner nodes to.
+test choose-1.1 {of two mirrors the one with fewer axis crossings is taken} -body {
+    set mirror [mirror::find [load_case el_bbl_xor2_x1]]
+    list [dict get $mirror swapped] [dict get $mirror held]
+} -result {{A Y} {{{A Y} 6} {{B Y} 8}}}
+
+test choose-1.2 {fewer crossings come before port order} -body {
+    set netlist [edited el_bbl_xor2_x1 {{el_bbl_xor2_x1 A A_N B B_N} {el_bbl_xor2_x1 B B_N A A_N}}]
+    dict get [mirror::find $netlist] swapped
+} -result {A Y}
+
+test choose-1.3 {with equal crossings the swap whose ports come first is taken} -body {
+    set first [mirror::find [load_case xnor_pullup]]
+    set netlist [edited xnor_pullup {{el_xnor_pullup A A_N B B_N} {el_xnor_pullup B B_N A A_N}}]
+    set second [mirror::find $netlist]
+    list [dict get $first swapped] [dict get $first held] [dict get $second swapped]
+} -result {{A Y} {{{A Y} 4} {{B Y} 4}} {B Y}}
+
+test choose-1.4 {the choice does not depend on the order in which the swaps were found} -body {
+    set netlist [load_case el_bbl_xor2_x1]
+    set found [lmap swap {{A Y} {B Y}} {dict create swapped $swap {*}[mirror::automorphism $netlist $swap]}]
+    list [dict get [mirror::rank $netlist $found] swapped] [dict get [mirror::rank $netlist [lreverse $found]] swapped]
+} -result {{A Y} {A Y}}
+
+test choose-1.5 {ranking compares crossings, then port positions, in both orders} -body {
+    list [mirror::compare {6 {0 6}} {8 {2 6}}] [mirror::compare {8 {2 6}} {6 {0 6}}] \
+        [mirror::compare {4 {2 6}} {4 {0 6}}] [mirror::compare {4 {0 6}} {4 {2 6}}] \
+        [mirror::compare {4 {0 6}} {4 {0 6}}]
+} -result {-1 1 1 -1 0}
+
+test choose-1.6 {the synthesis log names the swap taken and the ones that held} -body {
+    list [mirror::describe el_bbl_buf_x1 [mirror::find [load_case el_bbl_buf_x1]]] \
+        [mirror::describe el_bbl_xor2_x1 [mirror::find [load_case el_bbl_xor2_x1]]]
+} -result {{mirror: el_bbl_buf_x1 swaps A, Y} {mirror: el_bbl_xor2_x1 swaps A, Y, first of 2 that hold by fewest axis crossings, then port order ({A, Y} 6 crossings; {B, Y} 8 crossings)}}
 
 # SIDES AND CROSSINGS
 test sides-1.1 {el_bbl_buf_x1 sides} -body {

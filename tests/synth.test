@@ -82,4 +82,89 @@ test tap-1.2 {an N-tap tied to VSS is refused} -body {
     tap::draw $frame $rules [netlist::read [file join $cases tap_wrong_rail.spice]]
 } -returnCodes error -match glob -result {*R1 must tie both ends to VDD*}
 
+# STALE OUTPUTS
+# Magic runs synth/synth.tcl on a scratch build folder, so the project's
+# build/ is never touched.
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc scratch {} {
+    exec mktemp -d
+}
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc synthesis {build cell} {
+    set status [catch {exec env EL_CELL=$cell EL_BUILD=$build magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $::root synth synth.tcl] </dev/null} output]
+    list $status $output
+}
+
+proc present {build cell} {
+    lmap path {mag/NAME.mag lef/NAME.lef gds/NAME.magic.gds gds/NAME.band gds/NAME.gds} {
+        set path [string map [list NAME $cell] $path]
+        if {![file exists [file join $build $path]]} continue
+        set path
+    }
+}
+
+test stale-1.1 {a failed synthesis leaves no output of the cell behind} -setup {
+    set build [scratch]
+    file mkdir [file join $build netlist]
+    file copy [file join $cases unknown_model.spice] [file join $build netlist el_inv_x1.spice]
+    foreach path {mag/el_inv_x1.mag lef/el_inv_x1.lef gds/el_inv_x1.magic.gds gds/el_inv_x1.band gds/el_inv_x1.gds} {
+        write [file join $build $path] "an earlier run's output\n"
+    }
+} -body {
+    lassign [synthesis $build el_inv_x1] status output
+    list $status [string match {*uses the unknown model sg13_hv_nmos*} $output] [present $build el_inv_x1]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 {}}
+
+test stale-1.2 {a synthesis that passes replaces Magic's outputs and drops the old signed-off GDS} -setup {
+    set build [scratch]
+    file mkdir [file join $build netlist]
+    file copy [file join $cases el_inv_x1.spice] [file join $build netlist el_inv_x1.spice]
+    write [file join $build gds el_inv_x1.gds] "an earlier run's output\n"
+} -body {
+    lassign [synthesis $build el_inv_x1] status output
+    list $status [present $build el_inv_x1]
+} -cleanup {
+    file delete -force $build
+} -result {0 {mag/el_inv_x1.mag lef/el_inv_x1.lef gds/el_inv_x1.magic.gds gds/el_inv_x1.band}}
+
+test stale-1.3 {the pSD band step fails on a garbled band file and writes no GDS} -setup {
+    set build [scratch]
+    write [file join $build el_tap.band] "0.0 0.0 0.96\n"
+} -body {
+    set status [catch {exec klayout -b -r [file join $root synth psd_band.py] \
+        -rd source=[file join $build el_tap.magic.gds] -rd band=[file join $build el_tap.band] \
+        -rd target=[file join $build el_tap.gds] 2>@1} output]
+    list $status [string match {*must hold four numbers*} $output] [file exists [file join $build el_tap.gds]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 0}
+
+# Make deletes an intermediate file that it made on the way to a target,
+# and names it with rm in a dry run. A cell's .mag must never be one.
+test stale-2.1 {building the GDS of a cell not in CELLS keeps its .mag} -setup {
+    set work [scratch]
+    foreach folder {tech synth} {
+        file link -symbolic [file join $work $folder] [file join $root $folder]
+    }
+    write [file join $work cells el_probe.sch] ""
+    write [file join $work cells el_probe.sym] ""
+} -body {
+    set plan [exec make --no-print-directory -n -C $work -f [file join $root Makefile] build/gds/el_probe.gds]
+    list [string match {*synth/synth.tcl*} $plan] [regexp -line {^rm .*el_probe\.mag} $plan]
+} -cleanup {
+    file delete -force $work
+} -result {1 0}
+
 cleanupTests

@@ -9,28 +9,28 @@ el_bbl_buf_x1 path from PC through the evaluation networks into PC_b while the d
 * EVALUATION STAGE ALONE
 * Header, footer and the four evaluation devices of el_bbl_buf_x1, with the isolation devices where iso = 1.
 .subckt network Y Y_N A A_N PC_b VDD VSS iso=0
-XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w={w_header} l=0.13u ng=2
-XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w={w_footer} l=0.13u ng=2
-XUT     VE   A    YE   VSS sg13_lv_nmos w={w_pullup} l={l_eval}
-XDT     YE   A_N  VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
-XUF     VE   A_N  YE_N VSS sg13_lv_nmos w={w_pullup} l={l_eval}
-XDF     YE_N A    VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XHEADER   VDD  PC_b VE   VSS sg13_lv_nmos w={w_header} l=0.13u ng=2
+XFOOTER   VF   PC_b VSS  VSS sg13_lv_nmos w={w_footer} l=0.13u ng=2
+XUP       VE   A    YE   VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDOWN     YE   A_N  VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XUP_N     VE   A_N  YE_N VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDOWN_N   YE_N A    VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
 .if (iso == 1)
-XISO    Y    PC_b YE   VSS sg13_lv_nmos w={w_isolation} l=0.13u
-XISON   Y_N  PC_b YE_N VSS sg13_lv_nmos w={w_isolation} l=0.13u
+XISO      Y    PC_b YE   VSS sg13_lv_nmos w={w_isolation} l=0.13u
+XISON     Y_N  PC_b YE_N VSS sg13_lv_nmos w={w_isolation} l=0.13u
 .else
-RSHORT  Y    YE   1m
-RSHORTN Y_N  YE_N 1m
+RSHORT    Y    YE   1m
+RSHORTN   Y_N  YE_N 1m
 .endif
 .ends
 
 * BRIDGE AND BOOST
 .subckt boost Y Y_N PC PC_b VDD VSS
-XBRIDGE Y    PC_b Y_N  VSS sg13_lv_nmos w={w_bridge} l={l_bridge} ng=2
-XBPT    Y    Y_N  PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
-XBPF    Y_N  Y    PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
-XBNT    Y    Y_N  PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
-XBNF    Y_N  Y    PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+XBRIDGE   Y    PC_b Y_N  VSS sg13_lv_nmos w={w_bridge} l={l_bridge} ng=2
+XBOOSTP   Y    Y_N  PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBOOSTP_N Y_N  Y    PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBOOSTN   Y    Y_N  PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+XBOOSTN_N Y_N  Y    PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
 .ends
 
 * CELL WITH ISOLATION DEVICES

@@ -7,15 +7,15 @@
 
 * Header, footer and bridge map onto themselves in the mirror, so each is two fingers, one per side.
 .subckt el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS
-XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w={w_header} l=0.13u ng=2
-XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w={w_footer} l=0.13u ng=2
-XUT     VE   A    Y    VSS sg13_lv_nmos w={w_pullup} l={l_eval}
-XDT     Y    A_N  VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
-XUF     VE   A_N  Y_N  VSS sg13_lv_nmos w={w_pullup} l={l_eval}
-XDF     Y_N  A    VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
-XBRIDGE Y    PC_b Y_N  VSS sg13_lv_nmos w={w_bridge} l={l_bridge} ng=2
-XBPT    Y    Y_N  PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
-XBPF    Y_N  Y    PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
-XBNT    Y    Y_N  PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
-XBNF    Y_N  Y    PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+XHEADER   VDD  PC_b VE   VSS sg13_lv_nmos w={w_header} l=0.13u ng=2
+XFOOTER   VF   PC_b VSS  VSS sg13_lv_nmos w={w_footer} l=0.13u ng=2
+XUP       VE   A    Y    VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDOWN     Y    A_N  VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XUP_N     VE   A_N  Y_N  VSS sg13_lv_nmos w={w_pullup} l={l_eval}
+XDOWN_N   Y_N  A    VF   VSS sg13_lv_nmos w={w_pulldown} l={l_eval}
+XBRIDGE   Y    PC_b Y_N  VSS sg13_lv_nmos w={w_bridge} l={l_bridge} ng=2
+XBOOSTP   Y    Y_N  PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBOOSTP_N Y_N  Y    PC   VDD sg13_lv_pmos w={w_boostp} l=0.13u
+XBOOSTN   Y    Y_N  PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
+XBOOSTN_N Y_N  Y    PC_b VSS sg13_lv_nmos w={w_boostn} l=0.13u
 .ends

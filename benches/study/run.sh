@@ -18,7 +18,22 @@ case $corner in
     *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 
+# PDK_ROOT as the Makefile sets it
+if [ -z "${PDK_ROOT:-}" ]; then
+    PDK_ROOT=$(env -u PDK_ROOT make -s --no-print-directory -C "$study/../.." pdk-root)
+fi
+export PDK_ROOT
+
+# RUN FOLDER
+# KEEP_RUN=1 keeps it, to read deck.cir and the output files afterwards.
 run=$(mktemp -d)
+if [ "${KEEP_RUN:-0}" = 1 ]; then
+    trap 'echo "run folder kept: $run" >&2' EXIT
+else
+    trap 'rm -rf "$run"' EXIT
+fi
+trap 'exit 1' INT TERM
+
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 mkdir "$run/study"
 cp "$study"/*.sp "$run/study/"

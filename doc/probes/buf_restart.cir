@@ -7,17 +7,17 @@ el_bbl_buf_x1 restart from standby with PC first, tt 1.2 V 25 C
 
 * CELL AS IN THE ARCHITECTURE
 .subckt bbl_buf Y Y_N A A_N PC PC_b VDD VSS
-XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
-XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
-XUT     VE   A    Y    VSS sg13_lv_nmos w=0.5u l=0.13u
-XDT     Y    A_N  VF   VSS sg13_lv_nmos w=0.5u l=0.13u
-XUF     VE   A_N  Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
-XDF     Y_N  A    VF   VSS sg13_lv_nmos w=0.5u l=0.13u
-XBRIDGE Y    PC_b Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
-XBPT    Y    Y_N  PC   VDD sg13_lv_pmos w={wp_true} l=0.13u
-XBPF    Y_N  Y    PC   VDD sg13_lv_pmos w={wp_false} l=0.13u
-XBNT    Y    Y_N  PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
-XBNF    Y_N  Y    PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
+XHEADER   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
+XFOOTER   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+XUP       VE   A    Y    VSS sg13_lv_nmos w=0.5u l=0.13u
+XDOWN     Y    A_N  VF   VSS sg13_lv_nmos w=0.5u l=0.13u
+XUP_N     VE   A_N  Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
+XDOWN_N   Y_N  A    VF   VSS sg13_lv_nmos w=0.5u l=0.13u
+XBRIDGE   Y    PC_b Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
+XBOOSTP   Y    Y_N  PC   VDD sg13_lv_pmos w={wp_true} l=0.13u
+XBOOSTP_N Y_N  Y    PC   VDD sg13_lv_pmos w={wp_false} l=0.13u
+XBOOSTN   Y    Y_N  PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
+XBOOSTN_N Y_N  Y    PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 * SUPPLIES

@@ -22,29 +22,29 @@ XDSN    d    S_N  VF   VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * BRIDGE AND BOOST
 .subckt bbl_boost Y Y_N PC PC_b VDD VSS
-XBRIDGE Y    PC_b Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
-XBPT    Y    Y_N  PC   VDD sg13_lv_pmos w=0.5u l=0.13u
-XBPF    Y_N  Y    PC   VDD sg13_lv_pmos w=0.5u l=0.13u
-XBNT    Y    Y_N  PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
-XBNF    Y_N  Y    PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
+XBRIDGE   Y    PC_b Y_N  VSS sg13_lv_nmos w=0.5u l=0.13u
+XBOOSTP   Y    Y_N  PC   VDD sg13_lv_pmos w=0.5u l=0.13u
+XBOOSTP_N Y_N  Y    PC   VDD sg13_lv_pmos w=0.5u l=0.13u
+XBOOSTN   Y    Y_N  PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
+XBOOSTN_N Y_N  Y    PC_b VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 * CELL AS IN THE ARCHITECTURE
 .subckt mux2_gated Y Y_N S S_N D1 D1_N D0 D0_N PC PC_b VDD VSS
-XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
-XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
-XEVAL   VE VF Y Y_N S S_N D1 D1_N D0 D0_N VSS mux2_eval
-XBOOST  Y Y_N PC PC_b VDD VSS bbl_boost
+XHEADER   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
+XFOOTER   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+XEVAL     VE VF Y Y_N S S_N D1 D1_N D0 D0_N VSS mux2_eval
+XBOOST    Y Y_N PC PC_b VDD VSS bbl_boost
 .ends
 
 * CELL WITH ISOLATION DEVICES
 .subckt mux2_isolated Y Y_N S S_N D1 D1_N D0 D0_N PC PC_b VDD VSS
-XHEAD   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
-XFOOT   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
-XISO    Y    PC_b YE   VSS sg13_lv_nmos w=0.5u l=0.13u
-XISON   Y_N  PC_b YE_N VSS sg13_lv_nmos w=0.5u l=0.13u
-XEVAL   VE VF YE YE_N S S_N D1 D1_N D0 D0_N VSS mux2_eval
-XBOOST  Y Y_N PC PC_b VDD VSS bbl_boost
+XHEADER   VDD  PC_b VE   VSS sg13_lv_nmos w=0.5u l=0.13u
+XFOOTER   VF   PC_b VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+XISO      Y    PC_b YE   VSS sg13_lv_nmos w=0.5u l=0.13u
+XISON     Y_N  PC_b YE_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XEVAL     VE VF YE YE_N S S_N D1 D1_N D0 D0_N VSS mux2_eval
+XBOOST    Y Y_N PC PC_b VDD VSS bbl_boost
 .ends
 
 * SUPPLIES AND INPUTS

@@ -25,7 +25,7 @@ The margins that remain at 500 MHz, all from the ring of four real stages in ben
 
 ## Set-up
 
-The study copy of the cell is benches/study/el_bbl_buf_x1.sp. It holds the subcircuit `el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS` with its widths as `.param` lines (w_header, w_footer, w_pullup, w_pulldown, w_bridge, l_bridge, w_boostp, w_boostn, l_eval), set to the chosen values. The device lines follow the probes in doc/probes.
+The study copy of the cell is benches/study/el_bbl_buf_x1.sp. It holds the subcircuit `el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS` with its widths as `.param` lines (w_header, w_footer, w_pullup, w_pulldown, w_bridge, l_bridge, w_boostp, w_boostn, l_eval), set to the chosen values. Its device names are those of the schematic (XHEADER, XFOOTER, XUP, XDOWN, XUP_N, XDOWN_N, XBRIDGE, XBOOSTP, XBOOSTN and their _N images), which LVS and extraction reports also show.
 
 | deck | what it holds | printed lines |
 |---|---|---|
@@ -35,7 +35,7 @@ The study copy of the cell is benches/study/el_bbl_buf_x1.sp. It holds the subci
 | benches/study/boost_path.cir | the chain of cycle.cir twice, once with el_bbl_buf_x1 and once with isolation devices in every stage, and a quasi-static copy of each evaluation stage | `BOOST` per cycle |
 | benches/study/restart.cir | the ring, and a chain of four fed by an ideal source, stopped and restarted | `TOPS` per boost top |
 
-benches/study/run.sh runs one deck at one corner in a fresh `mktemp -d` folder with the PDK's .spiceinit, `OMP_NUM_THREADS=1` and `PDK=ihp-sg13g2`. It appends the corner's `.lib cornerMOSlv.lib`, `.temp` and `.param vdd` and any `NAME=VALUE` given after the corner, so every command below runs from the repository root as written. Corner names are tt, ss, ff_cold and ff_hot.
+benches/study/run.sh runs one deck at one corner in a fresh `mktemp -d` folder with the PDK's .spiceinit, `OMP_NUM_THREADS=1` and `PDK=ihp-sg13g2`. The folder is removed at the end unless KEEP_RUN=1 is set, and PDK_ROOT defaults to the Makefile's. It appends the corner's `.lib cornerMOSlv.lib`, `.temp` and `.param vdd` and any `NAME=VALUE` given after the corner, so every command below runs from the repository root as written. Corner names are tt, ss, ff_cold and ff_hot.
 
     benches/study/run.sh benches/bbl_chain.sp ss
     benches/study/run.sh benches/study/cycle.cir tt w_bridge=0.4u | grep ^CYCLE
@@ -166,7 +166,7 @@ We do not add isolation devices to el_bbl_buf_x1.
 - The droop that it causes is at most 20 mV of swing at ss against the isolated cell.
 - Isolation costs 50 mV of evaluated difference at ss with the widest single finger (1.9 um), and more with narrower devices, 0.5 um falls below 200 mV. It adds two devices and 3.8 um of NMOS width to the 10.5 um that the cell has. Their gates are on PC_b, which already crosses the axis on poly, so they add no Metal1 crossing.
 
-The mux is different, because a select pair between the rails opens a second path that depends on whether D1 and D0 agree (doc/probes case 1), so its decision should be made with this deck's method on el_bbl_mux2_x1.
+The mux is different, because a select pair between the rails opens a second path that depends on whether D1 and D0 agree (Probes for the second review, case 1), so its decision should be made with this deck's method on el_bbl_mux2_x1.
 
 ## Restart from standby
 
@@ -218,7 +218,7 @@ Before the final runs we searched widths at random with the cell under test driv
 
 ## Sign-off model
 
-cells/el_bbl_buf_x1.v models the buffer as the evaluation latch of the second review (doc/probes, case 3): q follows A while PC is low, PC_b is high and A differs from A_N, and Y = PC & q, Y_N = PC & !q. We ran `signoff run signoff/el_cells.toml --only logic` on the drawn cell with these settings in its `[[cell]]` entry:
+cells/el_bbl_buf_x1.v models the buffer as the evaluation latch of the second review (Probes for the second review, case 3): q follows A while PC is low, PC_b is high and A differs from A_N, and Y = PC & q, Y_N = PC & !q. We ran `signoff run signoff/el_cells.toml --only logic` on the drawn cell with these settings in its `[[cell]]` entry:
 
 | setting | value | why |
 |---|---|---|

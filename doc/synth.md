@@ -1,24 +1,26 @@
 # Synthesiser
 
-The synthesiser draws a cell from the netlist that xschem exports. It runs inside Magic, reads every width, spacing and enclosure through the rule reader and places everything on the template of doc/template.md. For one cell, `make` runs
+The synthesiser draws a cell from the netlist that xschem exports. It runs inside Magic, reads every width, spacing and enclosure through the rule reader and places everything on the template of the Cell template note. For one cell, `make` runs
 
     EL_CELL=el_inv_x1 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc synth/synth.tcl
 
-which writes build/mag/NAME.mag, build/lef/NAME.lef and Magic's GDS. synth/psd_band.py then adds the template's pSD band and writes build/gds/NAME.gds, which is the layout that signoff judges.
+which writes build/mag/NAME.mag, build/lef/NAME.lef and Magic's GDS. synth/psd_band.py then adds the template's pSD band and writes build/gds/NAME.gds, which is the layout that signoff judges. EL_BUILD names another build folder.
+
+A run first deletes every output of its cell, and deletes them again if it fails, so a failed synthesis never leaves an earlier layout, LEF or GDS that could be taken for the new one. Make keeps every built file, including the .mag of a cell that is not in CELLS.
 
 ## Netlist
 
-synth/netlist.tcl reads the one subcircuit of the exported netlist and refuses, each with its own message:
+synth/netlist.tcl reads the one subcircuit of the exported netlist and refuses, each with its own message that names the file and line:
 
 - a line outside the subcircuit, a second subcircuit, a missing .ends, a continuation with nothing before it,
-- a model other than sg13_lv_nmos, sg13_lv_pmos, ntap1 and ptap1, and a device with the wrong number of nodes,
+- a model other than sg13_lv_nmos, sg13_lv_pmos, ntap1 and ptap1 (the message lists them), and a device with the wrong number of nodes,
 - a transistor without a positive w or l, and a value that is not a number,
 - a gate net that no port, source or drain drives,
 - a port that reaches no device, and a cell without VDD and VSS.
 
 ## CMOS cells
 
-Every transistor is split into ng times m fingers of one gate each. Fingers with the same gate net form a column, one N and one P finger sharing a poly line. A search over the order of the columns and the orientation of each finger finds the arrangement with the fewest diffusion breaks, in both rows together. It takes up to eight columns.
+Every transistor is split into ng times m fingers of one gate each. Fingers with the same gate net form a column, one N and one P finger sharing a poly line. A search over the order of the columns and the orientation of each finger finds the arrangement with the fewest diffusion breaks, in both rows together. It takes at most ten columns and keeps the best order found within 200,000 steps (most_columns and most_steps in synth/cmos.tcl).
 
 The N fingers sit at the bottom of the N band and the P fingers at the top of the P band, so the space between them is free for routing. The gate pitch follows the shared diffusion:
 
@@ -28,7 +30,7 @@ The N fingers sit at the bottom of the N band and the P fingers at the top of th
 | diffusion that only joins the two fingers | L + Gat.b |
 | diffusion break | L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b |
 
-Source and drain contacts are drawn as columns at minimum pitch, under a Metal1 strap. Straps of VSS and VDD run to the rails. The other nets are routed one by one, those with the fewest choices first:
+Source and drain contacts are drawn as columns at minimum pitch, under a Metal1 strap. Straps of VSS and VDD run to the rails. The other nets are routed by synth/route.tcl one by one, those with the fewest choices first:
 
 1. a net of sources and drains in one column gets a straight strap,
 2. a net that joins several columns, or also drives a gate, gets a horizontal trunk in the channel with a strap from each terminal, and its gate contact on the trunk,
@@ -40,7 +42,9 @@ Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by 
 
 ## Dual-rail cells
 
-The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (buf 4, mux2 8, mux4 16, as in doc/template.md).
+The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (buf 4, mux2 8, mux4 16, as in Cell template, section Axis crossings and the height).
+
+The largest swap that holds is taken. A gate that is symmetric in two inputs has more than one, such as the XOR of tests/cases/mirror, where swapping A with Y and swapping B with Y both hold. The one with the fewest axis crossings is then taken (A with Y, 6 against 8), and between equal counts the one whose ports come first in the subcircuit. The synthesis log (build/mag/NAME.log) names the swap taken and the others that held.
 
 ### Placement
 
@@ -50,7 +54,7 @@ synth/bbl.tcl places the left half's devices with the CMOS column search and app
 
 The devices are placed symmetrically, but the wires are not mirrored. A shape of Y that touches the axis would be its own mirror image, which belongs to Y_N, so the cross-coupled boost pair cannot be routed as an exact mirror image. We tried routing one half, mirroring it and twisting Y and Y_N at the axis. Six nets then had to pass the boost column through three Metal1 rows, and that approach was dropped.
 
-The whole cell is routed at once as a two-layer channel:
+The whole cell is routed at once as a two-layer channel, with the layout options odd_sites, cross_rails, metal2_straps, metal2_first and track_rows of cmos::layout all set:
 
 - every source and drain reaches its net on a Metal2 strap with a Via1 at each end,
 - each net has one Metal1 trunk on the template's tracks (half-tracks next), with gate contacts on it,
@@ -64,7 +68,7 @@ Notes:
 - The Y and Y_N trunks lie on different rows with different neighbours. Their extracted capacitances differ by 7.2% (limit 2%), which stands as a listed miss in signoff/pending.
 - PC and PC_b are Metal1 pins on their trunks, not the Metal2 pins on the axis that the template describes.
 - The two-layer mode does not route the two-stage buffer in tests/cases/netlist, which the plain mode routes. This is listed in signoff/pending.
-- The column search grows fast with the number of fingers. It keeps the best order found within 200,000 steps. On this machine the buffer's six half columns took 0.2 s, and a trial with nine (header and pull-ups split) took 120 s before the bound was set.
+- The column search grows fast with the number of fingers. On this machine the buffer's six half columns took 0.2 s, and a trial with nine (header and pull-ups split) took 120 s before the step bound was set.
 
 ## Results
 
