@@ -7,11 +7,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := el_tap el_inv_x1 el_bbl_buf_x1
-LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1
+LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1
 DUAL_RAIL_CELLS := el_bbl_buf_x1
+# Cells with a schematic and no layout yet
+SCHEMATIC_CELLS := el_bbl_mux2_x1
 SOURCES := tech/rules.tcl tech/rule_exceptions.tcl tech/template.tcl $(wildcard synth/*.tcl)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 SITE := build/tech/el_site.lef

@@ -1,5 +1,6 @@
 el_bbl_buf_x1 ring of four P and N stages carrying a pattern at the PC frequency
 
+* signoff drops this copy of the cell and simulates the library's extracted one.
 .include study/el_bbl_buf_x1.sp
 .param vdd=1.2 freq=500e6 load=4.5f cycles=16
 .csparam per={1/freq}

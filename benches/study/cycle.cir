@@ -1,6 +1,7 @@
 el_bbl_buf_x1 evaluation, boost and charge per cycle behind a real N-phase driver
 
 .include study/el_bbl_buf_x1.sp
+.include study/dut.sp
 .include sg13g2_stdcell.spice
 .param vdd=1.2 freq=500e6 load=4.5f
 .param per={1/freq}
@@ -32,7 +33,7 @@ CPN     pre_n 0  {load}
 
 * DRIVER, CELL UNDER TEST, RECEIVER
 XDRV    pre pre_n PC_b PC a a_n VDD VSS el_bbl_buf_x1
-XDUT    a a_n PCM PCBM y y_n VDDM VSS el_bbl_buf_x1
+XDUT    a a_n PCM PCBM y y_n VDDM VSS el_bbl_buf_x1_dut
 XRCV    y y_n PC_b PC z z_n VDD VSS el_bbl_buf_x1
 CA      a     0  {load}
 CAN     a_n   0  {load}
@@ -77,6 +78,10 @@ let diff = v(y) - v(y_n)
 * The kit buffer's cycle is the period around its input edge at c - 3/2 periods.
 compose bits values 0 0 1 1 1 0 0 1 0 1 1 0
 echo "CYCLE  c bit  diff_eval  y_boost  y_n_boost  q_pc q_pcb q_vdd (fC)  q_kit (fC)"
+let q_pc = vector(9)
+let q_pcb = vector(9)
+let q_vdd = vector(9)
+let q_sum = vector(9)
 let c = 3
 while c < 12
   let t_eval = c*per + per/4
@@ -99,8 +104,26 @@ while c < 12
   let q[2] = qdd*1e15
   let q[3] = qkit*1e15
   echo CYCLE  $&c $&b  $&d  $&yb  $&ynb  $&q
+  let q_pc[c-3] = q[0]
+  let q_pcb[c-3] = q[1]
+  let q_vdd[c-3] = q[2]
+  let q_sum[c-3] = q[0] + q[1] + q[2]
   let c = c + 1
 end
+
+* SPREAD AND MEAN OF EACH SUPPLY OVER THE CHECKED CYCLES (fC)
+let spread = vector(4)
+let spread[0] = vecmax(q_pc) - vecmin(q_pc)
+let spread[1] = vecmax(q_pcb) - vecmin(q_pcb)
+let spread[2] = vecmax(q_vdd) - vecmin(q_vdd)
+let spread[3] = vecmax(q_sum) - vecmin(q_sum)
+let average = vector(4)
+let average[0] = mean(q_pc)
+let average[1] = mean(q_pcb)
+let average[2] = mean(q_vdd)
+let average[3] = mean(q_sum)
+echo SPREAD  pc pcb vdd sum  $&spread
+echo MEAN    pc pcb vdd sum  $&average
 .endc
 
 .end

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 if [ $# -lt 2 ]; then
-    echo "usage: $0 DECK tt|ss|ff_cold|ff_hot [NAME=VALUE ...]" >&2
+    echo "usage: $0 DECK tt|ss|ss_cold|ff_cold|ff_hot [NAME=VALUE ...]" >&2
     exit 2
 fi
 deck=$1
@@ -13,6 +13,7 @@ study=$(cd "$(dirname "$0")" && pwd)
 case $corner in
     tt)      section=mos_tt temp=25  vdd=1.2 ;;
     ss)      section=mos_ss temp=125 vdd=1.08 ;;
+    ss_cold) section=mos_ss temp=-40 vdd=1.08 ;;
     ff_cold) section=mos_ff temp=-40 vdd=1.32 ;;
     ff_hot)  section=mos_ff temp=125 vdd=1.32 ;;
     *) echo "unknown corner $corner" >&2; exit 2 ;;
@@ -37,6 +38,14 @@ trap 'exit 1' INT TERM
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 mkdir "$run/study"
 cp "$study"/*.sp "$run/study/"
+
+# CELL UNDER TEST
+# cycle.cir meters el_bbl_buf_x1_dut, which is the study copy unless DUT names
+# another netlist of the buffer, such as the one that signoff extract writes.
+dut=${DUT:-$study/el_bbl_buf_x1.sp}
+[ -f "$dut" ] || { echo "no netlist $dut" >&2; exit 2; }
+sed -E 's/^\.subckt[[:space:]]+el_bbl_buf_x1[[:space:]]/.subckt el_bbl_buf_x1_dut /I' "$dut" > "$run/study/dut.sp"
+grep -qi '^\.subckt el_bbl_buf_x1_dut ' "$run/study/dut.sp" || { echo "$dut holds no subcircuit el_bbl_buf_x1" >&2; exit 2; }
 
 # CORNER LINES BEFORE .END
 # The deck's own .param vdd is a default, and the last .param wins.

@@ -14,7 +14,9 @@ The PDK must be in $PDK_ROOT (default /opt/pdk). CI installs the Debian packages
 
 `make views` copies the LEF and Verilog views just built into the committed lef/, verilog/ and tech/el_site.lef. CI rebuilds them and compares.
 
-benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, it takes the Makefile's default. Its run folder is removed when it ends, unless KEEP_RUN=1 is set, in which case the folder's path is printed.
+benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, it takes the Makefile's default. Its run folder is removed when it ends, unless KEEP_RUN=1 is set, in which case the folder's path is printed. `DUT=NETLIST` makes cycle.cir meter another netlist of the buffer, such as build/extracted/el_bbl_buf_x1.spice. benches/study/offset.sh runs the mismatch offset study over a number of seeds.
+
+benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios.
 
 ## Looking at a cell
 
@@ -24,13 +26,14 @@ benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, 
 
 ## State
 
-el_tap, el_inv_x1 and el_bbl_buf_x1 are drawn so far. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap, el_inv_x1 and el_bbl_buf_x1 are drawn so far. el_bbl_mux2_x1 has a schematic, a symbol and a functional Verilog model, and signoff holds its schematic to the pc_charge rows until it is drawn. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
 |---|---|---|---|---|---|---|
 | el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass | open, no bench yet |
 | el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
 | el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
+| el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | not yet | none | verilog/el_bbl_mux2_x1.v, functional | open, no layout | open, no layout |
 
 The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the BBL study), Design review (the review of the plan), CI budget and Probes for the second review. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 
@@ -48,7 +51,7 @@ The symmetry check compares the extracted capacitance of each net with that of i
 
 Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. It exits 0, so `make check` and CI succeed, but it is not a sign-off. .ci/run prints signoff/pending after the check and ends with the test count and the verdict.
 
-signoff/el_cells.limits.toml holds the specification's locked limits and is kept equal to the locked copy outside the project. signoff/el_cells.toml lists the cells, views and planted faults.
+signoff/el_cells.limits.toml holds the specification's locked limits and is kept equal to the locked copy outside the project. signoff/el_cells.toml lists the cells, views, benches, rows of our own and planted faults.
 
 ## Rows
 

@@ -1,6 +1,6 @@
 # Sizing of el_bbl_buf_x1
 
-el_bbl_buf_x1 keeps the eleven devices of the architecture: a header and a footer gated by PC_b, two NMOS pull-ups and two NMOS pull-downs, a bridge gated by PC_b, and a boost stage of two PMOS with sources on PC and two NMOS with sources on PC_b. We chose the widths below from transient runs of real BBL stages at 500 MHz and kept no isolation devices. Every length is 0.13 um except the bridge.
+el_bbl_buf_x1 has the fourteen devices of the architecture's buffer: a header and a footer, two NMOS pull-ups and two NMOS pull-downs, a bridge gated by PC_b, a boost stage of two PMOS with sources on PC and two NMOS with sources on PC_b, a PMOS equaliser between Y and Y_N gated by PC, and a gate driver for the header and footer. The gate driver is a clocked inverter powered from PC_b and switched by PC (GATEP and GATEN), whose output HG opens the header and footer only near the PC trough. It replaces the PC_b gating of the first drawn cell and is described under History independence. The study copy and these tables hold the fourteen-device design. The drawn cell still has eleven devices, because the synthesiser does not route the new ones yet (section Layout). We chose the widths from transient runs of real BBL stages at 500 MHz and kept no isolation devices. Every length is 0.13 um except those of the bridge and GATEP.
 
 | device | type | w total (um) | l (um) | ng | finger w (um) |
 |---|---|---|---|---|---|
@@ -11,34 +11,42 @@ el_bbl_buf_x1 keeps the eleven devices of the architecture: a header and a foote
 | bridge | sg13_lv_nmos | 0.30 | 1.00 | 2 | 0.15 |
 | boost p, true and false | sg13_lv_pmos | 0.90 | 0.13 | 1 | 0.90 |
 | boost n, true and false | sg13_lv_nmos | 1.00 | 0.13 | 1 | 1.00 |
+| equaliser | sg13_lv_pmos | 2.00 | 0.13 | 2 | 1.00 |
+| gate driver, GATEP | sg13_lv_pmos | 0.30 | 0.40 | 2 | 0.15 |
+| gate driver, GATEN | sg13_lv_nmos | 1.00 | 0.13 | 2 | 0.50 |
 
-Header, footer and bridge map onto themselves in the mirror, so they are written with ng=2 and each finger goes to one side. The bridge is at the minimum finger width and its length does the weakening. Its 1.0 um gate is longer than any other in the library and widens its column, which the layout must allow for.
+Header, footer, bridge, equaliser and both gate-driver devices map onto themselves in the mirror, so they are written with ng=2 and each finger goes to one side. The bridge and GATEP are at the minimum finger width and their length does the weakening.
 
-The margins that remain at 500 MHz, all from the ring of four real stages in benches/bbl_chain.sp, are:
+The margins at 500 MHz from the ring of four real stages in benches/bbl_chain.sp (study copy, no mismatch) are:
 
-| corner | evaluated difference (mV), target 200 | boosted swing (V) | highest PC frequency that latches | standby current from VDD, worst input state |
-|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 249 | 1.178 | 2.10 GHz | 10.7 pA |
-| ss, 1.08 V, 125 C | 278 | 1.031 | 1.20 GHz | 0.48 nA |
-| ff, 1.32 V, -40 C | 244 | 1.308 | 3.45 GHz | not run |
-| ff, 1.32 V, 125 C | 335 | 1.307 | 3.55 GHz | 7.3 nA |
+| corner | evaluated difference (mV), target 210 | boosted swing (V) | standby current from VDD, worst input state |
+|---|---|---|---|
+| tt, 1.2 V, 25 C | 334 | 1.154 | 14.4 pA |
+| ss, 1.08 V, 125 C | 347 | 1.026 | 0.89 nA |
+| ff, 1.32 V, -40 C | 332 | 1.303 | not run |
+| ff, 1.32 V, 125 C | 373 | 1.272 | 7.9 nA |
+
+The highest PC frequency was measured on the eleven-device cell only (section Highest PC frequency).
 
 ## Set-up
 
-The study copy of the cell is benches/study/el_bbl_buf_x1.sp. It holds the subcircuit `el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS` with its widths as `.param` lines (w_header, w_footer, w_pullup, w_pulldown, w_bridge, l_bridge, w_boostp, w_boostn, l_eval), set to the chosen values. Its device names are those of the schematic (XHEADER, XFOOTER, XUP, XDOWN, XUP_N, XDOWN_N, XBRIDGE, XBOOSTP, XBOOSTN and their _N images), which LVS and extraction reports also show.
+The study copy of the cell is benches/study/el_bbl_buf_x1.sp. It holds the subcircuit `el_bbl_buf_x1 A A_N PC PC_b Y Y_N VDD VSS` with its sizes as `.param` lines (w_header, w_footer, w_pullup, w_pulldown, w_bridge, l_bridge, w_boostp, w_boostn, l_eval, w_equaliser, w_gatep, l_gatep, w_gaten), set to the chosen values. Its device names are those of the schematic (XHEADER, XFOOTER, XUP, XDOWN, XUP_N, XDOWN_N, XBRIDGE, XBOOSTP, XBOOSTN and their _N images, XEQUALISER, XGATEP, XGATEN), which LVS and extraction reports also show.
 
 | deck | what it holds | printed lines |
 |---|---|---|
 | benches/bbl_chain.sp | ring of four stages, P, N, P, N | `name = number` figures |
-| benches/study/cycle.cir | ideal source, P stage, N driver, cell under test on its own supplies, N receiver, and sg13g2_buf_1 on the same data | `CYCLE` per cycle |
+| benches/study/cycle.cir | ideal source, P stage, N driver, cell under test on its own supplies, N receiver, and sg13g2_buf_1 on the same data | `CYCLE` per cycle, `SPREAD` and `MEAN` over the cycles |
 | benches/study/standby.cir | cell in standby in four input states, sg13g2_buf_1 beside it | `STANDBY`, `KIT` |
 | benches/study/boost_path.cir | the chain of cycle.cir twice, once with el_bbl_buf_x1 and once with isolation devices in every stage, and a quasi-static copy of each evaluation stage | `BOOST` per cycle |
 | benches/study/restart.cir | the ring, and a chain of four fed by an ideal source, stopped and restarted | `TOPS` per boost top |
+| benches/study/offset.cir | one cell between ideal inputs split by delta, bisected for the flip point with mismatch | one line per sample, and a summary (through offset.sh) |
 
-benches/study/run.sh runs one deck at one corner in a fresh `mktemp -d` folder with the PDK's .spiceinit, `OMP_NUM_THREADS=1` and `PDK=ihp-sg13g2`. The folder is removed at the end unless KEEP_RUN=1 is set, and PDK_ROOT defaults to the Makefile's. It appends the corner's `.lib cornerMOSlv.lib`, `.temp` and `.param vdd` and any `NAME=VALUE` given after the corner, so every command below runs from the repository root as written. Corner names are tt, ss, ff_cold and ff_hot.
+benches/study/run.sh runs one deck at one corner in a fresh `mktemp -d` folder with the PDK's .spiceinit, `OMP_NUM_THREADS=1` and `PDK=ihp-sg13g2`. The folder is removed at the end unless KEEP_RUN=1 is set, and PDK_ROOT defaults to the Makefile's. It appends the corner's `.lib cornerMOSlv.lib`, `.temp` and `.param vdd` and any `NAME=VALUE` given after the corner, so every command below runs from the repository root as written. Corner names are tt, ss, ff_cold and ff_hot. cycle.cir meters the netlist that DUT names (default the study copy), while every other stage stays the study copy. benches/study/variant.tcl adds the equaliser, the transmission-gate delay or the gate driver to a netlist of the buffer that has none, such as the study copy or the extracted cell of commit d8a88e9 (`git show d8a88e9:benches/study/el_bbl_buf_x1.sp`).
 
     benches/study/run.sh benches/bbl_chain.sp ss
-    benches/study/run.sh benches/study/cycle.cir tt w_bridge=0.4u | grep ^CYCLE
+    DUT=build/extracted/el_bbl_buf_x1.spice benches/study/run.sh benches/study/cycle.cir tt | grep -E '^(CYCLE|SPREAD|MEAN)'
+    tclsh benches/study/variant.tcl OLD.spice driver >build/dut.sp
+    DUT=build/dut.sp benches/study/run.sh benches/study/cycle.cir ss l_gatep=0.6u
 
 The conditions of every run are:
 
@@ -54,40 +62,147 @@ The ring loads a one into both N stages with `.ic` and crosses the rails from th
 
 | corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | max_eval_level_V |
 |---|---|---|---|---|---|
-| tt | `benches/study/run.sh benches/bbl_chain.sp tt` | 0 | 249.2 | 1.178 | 0.966 |
-| ss | `benches/study/run.sh benches/bbl_chain.sp ss` | 0 | 278.2 | 1.031 | 0.883 |
-| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold` | 0 | 244.0 | 1.308 | 1.020 |
-| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot` | 0 | 334.9 | 1.307 | 0.931 |
+| tt | `benches/study/run.sh benches/bbl_chain.sp tt` | 0 | 333.7 | 1.154 | 0.917 |
+| ss | `benches/study/run.sh benches/bbl_chain.sp ss` | 0 | 346.7 | 1.026 | 0.842 |
+| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold` | 0 | 332.5 | 1.303 | 0.956 |
+| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot` | 0 | 373.2 | 1.272 | 0.920 |
+
+The eleven-device cell gave 249, 278, 244 and 335 mV and swings of 1.178, 1.031, 1.308 and 1.307 V in the same ring. The gate driver opens the header later, at a higher PC_b, so the evaluation runs from a stronger header and the difference rises by 40 to 90 mV. The swing falls by up to 35 mV, because the equaliser adds drain capacitance to each output.
 
 cycle.cir gives the same figures for one cell, split by transition, with the levels at the end of the boost (`benches/study/run.sh benches/study/cycle.cir CORNER | grep ^CYCLE`).
 
 | corner | evaluated difference, data changes (mV) | evaluated difference, data repeats (mV) | high output at boost top (V) | low output at boost top (mV) |
 |---|---|---|---|---|
-| tt | 250 | 248 to 249 | 1.180 to 1.187 | -1.1 to 2.8 |
-| ss | 278 | 317 to 319 | 1.026 to 1.039 | -1.2 to 1.8 |
-| ff, -40 C | 243 | 242 to 243 | 1.315 to 1.317 | 1.4 to 4.7 |
-| ff, 125 C | 333 to 336 | 334 to 336 | 1.312 to 1.314 | 2.6 to 3.6 |
+| tt | 333 to 336 | 332 to 334 | 1.151 to 1.155 | -5.5 to -1.0 |
+| ss | 350 to 352 | 358 to 365 | 1.042 to 1.047 | 11.7 to 14.0 |
+| ff, -40 C | 334 to 336 | 333 to 335 | 1.306 to 1.308 | -0.2 to 0.3 |
+| ff, 125 C | 376 to 377 | 373 to 375 | 1.275 to 1.279 | -2.8 to -1.7 |
 
-Note that the outputs do not return to VSS while PC is low. The high output follows PC down only until it is about a threshold above the low output, which the boost NMOS lifts with PC_b, and it stays near 0.9 V until the next evaluation pulls it down. max_eval_level_V is the highest output level seen while the stage's PC pin is below VDD/2, and it includes this tail. At ss it is 0.88 V, well above the 0.58 V of the untuned probe in the architecture, and the converter's trip points must sit above it. At ss the tail also helps a repeated value, which is why the repeat cases evaluate 40 mV more.
+Note that the outputs do not return to VSS while PC is low. The high output follows PC down only until it is about a threshold above the low output, which the boost NMOS lifts with PC_b, and the equaliser then pulls the two together. max_eval_level_V is the highest output level seen while the stage's PC pin is below VDD/2, and it includes this tail (0.84 V at ss, 0.96 V at ff -40 C). The converter's trip points must sit above it. At ss a repeated value still evaluates 6 to 15 mV more than a changed one, against 40 mV in the eleven-device cell.
+
+## History independence
+
+A cell is data independent only if every evaluation starts from the same state. In the eleven-device cell it did not. After the boost the old high output followed PC down only to about a threshold above the low output, so the next evaluation started from a state that depended on the last value, and the charge that each supply delivered depended on whether the value changed. On the extracted cell the PC_b charge of a change and of a repeat differed by 6.2 fC at tt and VDD by 4.5 fC. The sum of the three supplies hid most of it, because PC_b and VDD moved in opposite directions.
+
+We tried three fixes on the study copy and on the extracted cell of commit d8a88e9, each added with benches/study/variant.tcl. The added devices carry no wiring, and in the extracted runs the equaliser is two opposed fingers, as drawn. Every other stage of cycle.cir is the present study copy. The spread is the largest less the smallest charge over the nine checked cycles, and the last column is the smallest evaluated difference in those cycles.
+
+| variant | netlist | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | evaluated difference (mV) |
+|---|---|---|---|---|---|---|---|
+| none | study copy | tt | 0.47 | 4.31 | 4.09 | 0.60 | 243 |
+| none | study copy | ss | 1.08 | 3.61 | 3.51 | 1.49 | 266 |
+| none | extracted | tt | 0.16 | 6.18 | 4.50 | 1.90 | 240 |
+| none | extracted | ss | 2.37 | 4.88 | 2.62 | 0.71 | 259 |
+| equaliser, 2.0 um | study copy | tt | 0.65 | 0.97 | 2.64 | 2.44 | 258 |
+| equaliser, 2.0 um | study copy | ss | 0.52 | 0.67 | 2.40 | 2.58 | 283 |
+| equaliser, 2.0 um | extracted | tt | 0.22 | 0.86 | 1.94 | 1.81 | 256 |
+| equaliser, 2.0 um | extracted | ss | 0.35 | 0.36 | 1.29 | 1.85 | 280 |
+| equaliser and transmission-gate delay (0.15/1.5 um) | study copy | tt | 0.97 | 0.28 | 0.74 | 0.67 | 262 |
+| equaliser and transmission-gate delay | study copy | ss | 0.48 | 0.68 | 0.21 | 0.82 | 301 |
+| equaliser and transmission-gate delay | extracted | tt | 0.25 | 0.26 | 0.72 | 0.92 | 267 |
+| equaliser and transmission-gate delay | extracted | ss | 0.15 | 0.60 | 0.28 | 0.84 | 278 |
+| equaliser and gate driver, chosen | study copy | tt | 0.50 | 0.45 | 0.42 | 0.94 | 332 |
+| equaliser and gate driver, chosen | study copy | ss | 0.64 | 0.61 | 0.10 | 1.08 | 350 |
+| equaliser and gate driver, chosen | study copy | ff, -40 C | 0.54 | 0.25 | 0.34 | 0.51 | 333 |
+| equaliser and gate driver, chosen | study copy | ff, 125 C | 1.10 | 0.46 | 0.34 | 0.78 | 373 |
+| equaliser and gate driver, chosen | extracted | tt | 0.27 | 0.64 | 0.28 | 0.68 | 322 |
+| equaliser and gate driver, chosen | extracted | ss | 0.12 | 0.56 | 0.05 | 0.64 | 392 |
+| equaliser and gate driver, chosen | extracted | ff, -40 C | 0.30 | 0.33 | 0.21 | 0.43 | 324 |
+| equaliser and gate driver, chosen | extracted | ff, 125 C | 0.83 | 0.47 | 0.18 | 0.55 | 366 |
+| none | study copy | ss, -40 C | 1.19 | 1.95 | 3.55 | 3.17 | 165 |
+| none | extracted | ss, -40 C | 3.18 | 2.87 | 2.53 | 3.07 | 161 |
+| equaliser and gate driver, chosen | study copy | ss, -40 C | 1.23 | 0.53 | 0.16 | 1.65 | 266 |
+| equaliser and gate driver, chosen | extracted | ss, -40 C | 0.56 | 0.36 | 0.07 | 0.81 | 332 |
+
+The commands are `DUT=NETLIST benches/study/run.sh benches/study/cycle.cir CORNER`, with NETLIST from `tclsh benches/study/variant.tcl BASE equaliser|delay|driver`. For scale, sg13g2_buf_1 spreads 13.3 fC at tt, 11.7 fC at ss (either temperature) and 14.9 fC at ff in the same deck, so a tenth of it is 1.33, 1.17 and 1.49 fC. ss at -40 C (corner ss_cold, 1.08 V) is not a signed-off corner. The review of the gate driver found it to be the weak one (G2): the study copy misses a tenth there with 1.65 fC in the sum.
+
+- The equaliser alone moves the leak from PC_b into VDD, as the review of the equaliser change found (E1). It acts only while PC is more than a PMOS threshold below the old high output, and the header, gated by PC_b, has opened by then.
+- Delaying the header and footer gates removes the VDD leak, whichever way it is done. The transmission gate does it with a resistance, so its delay drifts with process and temperature, its output swings only to 0.66 to 0.83 V, and its devices are too narrow to split across the axis.
+- The gate driver opens the header later by a threshold and a resistance together. Its PMOS (GATEP) conducts only once PC_b exceeds PC by about a PMOS threshold, that is near the PC trough, and HG then rises towards PC_b through GATEP, peaking 0.09 V below PC_b at tt and 0.19 V below at ss (review G1). The header then opens wider than a PC_b-gated one at the same point of the cycle, which raises the evaluated difference by 80 to 130 mV. The NMOS (GATEN) holds HG at VSS during the boost and in standby.
+- The study copy writes the equaliser with ng=2, which gives Y the inner diffusion. That costs about 0.2 fC of PC spread at tt against the opposed fingers of the drawn cell (0.47 against 0.27 fC with the gate driver), and a few mV of offset (section Offset with mismatch).
+
+GATEP's length sets how late the header opens. With the extracted cell at ss:
+
+| l_gatep (um) | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | evaluated difference (mV) |
+|---|---|---|---|---|---|
+| 0.4, chosen | 0.12 | 0.56 | 0.05 | 0.64 | 392 |
+| 0.5 | 0.12 | 0.48 | 0.05 | 0.55 | 422 |
+| 0.6 | 0.15 | 0.34 | 0.04 | 0.40 | 389 |
+| 0.7 | 0.25 | 0.30 | 0.09 | 0.46 | 250 |
+| 0.9 | 0.77 | 0.18 | 0.03 | 0.94 | 32, the evaluation fails |
+
+We keep 0.4 um. By our measure 0.7 um still evaluates 250 mV at ss, but sampled earlier in the evaluation (PC rising through VDD/4) the review found 69 mV at 0.7 um and 1.08 V, and 226 mV with 2 fF more on HG, so the usable factor in GATEP's strength is about 1.5 (review G1). GATEN is 1.0 um so that it holds HG within 30 mV of VSS in standby at ss (0.1 V with 0.3 um), where the header's leakage grows with its gate voltage. 2 fF of wiring from HG to VSS, added to the extracted variant, changed the worst spread from 0.68 to 0.71 fC at tt and from 0.64 to 0.59 fC at ss, and moved the smallest evaluated difference from 392 to 416 mV at ss.
+
+The equaliser and the gate driver add 3.3 um of gate width to the cell's 10.5 um. The mean charge per cycle of all three supplies changes from 59.0 to 61.1 fC at tt and from 42.7 to 42.0 fC at ss on the extracted cell, and from 49.9 to 52.3 fC and 34.7 to 35.0 fC on the study copy. The drawn area is not known yet, because the cell is not drawn with them (section Layout).
+
+### el_bbl_mux2_x1
+
+The mux2 schematic carries the same equaliser and gate driver, and it does not yet meet its limits. pc_charge (the specification's bench, every one of the 64 transitions, drivers of the extracted buffer) gives on the schematic in `signoff run signoff/el_cells.toml` (items `*_ratio/schematic`):
+
+| corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
+|---|---|---|---|---|---|---|
+| tt | 1.47 | 2.02 | 2.58 | 3.39 | 21.55 | 0.068, 0.094, 0.120, 0.157 |
+| ss | 3.07 | 2.78 | 0.42 | 3.75 | 19.28 | 0.159, 0.144, 0.022, 0.194 |
+
+Most of the remainder is still a change-or-repeat term in VDD and a term in PC_b that follows the next value. A probe of the mux2 schematic (benches/study/mux_cycle.cir with the variant in /tmp, not committed) traced the PC_b term to VE and VF, which are left at different levels by the last evaluation and meet the old low output through the half-evaluated inputs of the next value. It found that the outputs are still 0.13 to 0.18 V apart when HG opens, because between the two clock thresholds neither the PMOS equaliser nor the boost devices conduct well. A variant that links VE to VF with an NMOS gated by PC, resets both outputs to VSS with an NMOS pair gated by a second clocked inverter (on from about PC_b = 0.55 V until HG rises) and drops the PMOS equaliser met about 0.7 of the mux's limits:
+
+| variant, mux2 schematic, mux_cycle.cir | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | evaluated difference (mV) |
+|---|---|---|---|---|---|---|
+| equaliser and gate driver, as committed | tt | 1.07 | 1.28 | 2.08 | 3.30 | 312 |
+| equaliser and gate driver, as committed | ss | 1.30 | 1.48 | 0.84 | 2.86 | 286 |
+| link, reset pair and its driver, no equaliser, l_gatep 0.35 um | tt | 0.81 | 0.35 | 0.41 | 0.78 | 295 |
+| the same | ss | 0.51 | 0.41 | 0.52 | 1.03 | 233 |
+| the same | ff, 125 C | 2.26 | 0.70 | 0.43 | 1.64 | 323 |
+| the same, 1 fF more on the reset gate net | ss | 0.51 | 0.48 | 0.99 | 1.62 | 233 |
+| the same, 1 fF more on HG | ss | 0.58 | 0.30 | 0.33 | 0.81 | 202 |
+
+We have not adopted it. It adds five devices and a second delayed net to a cell whose routing is already the hardest in the library, it draws about 45% more charge per cycle, because the reset dumps the old high output's charge into VSS, and 1 fF of wiring on either delayed net costs either the VDD spread or the evaluated difference at ss. The decision is made with the mux2 layout on its extracted netlist, as the architecture requires, and the four locked rows stand on signoff/pending with the figures above until then.
+
+## Offset with mismatch
+
+The evaluated difference must exceed the offset of the whole gate, boost pair and evaluation networks together. We measured it with the PDK's sections mos_tt_mismatch and mos_ss_mismatch, each of which replaces its plain corner section. benches/study/offset.cir drives A and A_N from ideal sources at VDD/2, split by delta, and bisects delta until the boost flips. A run keeps its sample across alterparam and reset only when the deck holds `.option seed`, so benches/study/offset.sh writes one for each seed (a `setseed` in .control comes after the circuit has been read and does not repeat a sample). Each sample is bisected after a boosted one and after a boosted zero, and the two are averaged to remove the data memory. The offset is the flip point times the nominal gain from delta to the evaluated difference, so it is referred to the evaluated difference at the outputs. Seeds 1 to 50 were used for every row.
+
+    JOBS=2 benches/study/offset.sh tt 50
+    JOBS=2 benches/study/offset.sh ss 50 NETLIST
+
+| cell, netlist | corner | nominal gain | mean (mV) | sigma (mV) | six sigma (mV) |
+|---|---|---|---|---|---|
+| fourteen devices, study copy | tt | 1.70 | -1.9 | 28.8 | 172.6 |
+| fourteen devices, study copy | ss | 1.46 | -0.3 | 25.4 | 152.7 |
+| fourteen devices, extracted cell of d8a88e9 with the devices added (variant.tcl driver) | tt | 1.94 | -3.9 | 33.9 | 203.5 |
+| fourteen devices, the same | ss | 1.30 | -3.7 | 22.1 | 132.9 |
+| eleven devices and a 2.0 um equaliser, study copy | tt | 0.62 | -7.9 | 18.3 | 109.6 |
+| eleven devices and a 2.0 um equaliser, study copy | ss | 1.40 | -1.6 | 24.3 | 145.6 |
+| eleven devices and a 2.0 um equaliser, extracted with the equaliser added | tt | 0.87 | -3.3 | 21.8 | 130.6 |
+| eleven devices and a 2.0 um equaliser, extracted with the equaliser added | ss | 1.43 | -3.5 | 26.2 | 157.1 |
+| boost pair alone (MISMATCH=boost), eleven devices, study copy, seeds 1 to 30 | tt | 0.62 | -6.1 | 15.1 | 90.9 |
+| boost pair alone, the same | ss | 1.40 | -1.6 | 6.8 | 40.5 |
+
+- Referred to the input, the flip point has a sigma of 17 mV at both corners in the fourteen-device cell. The output-referred figure grows with the gain, and the gate driver raises the gain at tt because the header opens further.
+- At ss the evaluation networks dominate, because VDD/2 is close to their threshold. With full-swing inputs the ring's evaluated difference varies by only 3.4 mV sigma from sample to sample, so the table is an upper bound.
+- The study copy writes the equaliser with ng=2, which puts the inner diffusion on Y. With the equaliser written as two opposed fingers the nominal offset at tt falls from -4.2 to -0.7 mV.
+
+We set the evaluated-difference target to 1.3 times the worst |mean| + 6 sigma, rounded up. The worst case is the fourteen-device cell at tt, 207.4 mV, so the target is 270 mV. The factor covers the 95% bound on a sigma estimated from 50 samples (1.25) and block routing imbalance, which the extracted cell does not hold: an imbalance of about 0.3 fF between Y and Y_N cost 4 mV, so 1 fF would cost about 13 mV. The nominal ring clears the target by 64 mV at tt and 77 mV at ss. signoff holds the drawn cell to it in the chain_eval_diff row (section Ring bench).
 
 ## Highest PC frequency
 
-We swept freq in the ring in steps of 50 MHz near the edge. The last passing and first failing frequencies are:
+We ran the ring at rising frequencies. The last passing and first failing frequencies are:
 
 | corner | command of the last pass | wrong_bits | min_eval_diff_mV | min_swing_V | first failing frequency, wrong_bits |
 |---|---|---|---|---|---|
-| tt | `benches/study/run.sh benches/bbl_chain.sp tt freq=2.1e9` | 0 | 258.4 | 0.698 | 2.15 GHz, 43 |
-| ss | `benches/study/run.sh benches/bbl_chain.sp ss freq=1.2e9` | 0 | 281.8 | 0.751 | 1.25 GHz, 26 |
-| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold freq=3.45e9` | 0 | 269.8 | 0.729 | 3.5 GHz, 24 |
-| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot freq=3.55e9` | 0 | 260.3 | 0.682 | 3.6 GHz, 28 |
+| tt | `benches/study/run.sh benches/bbl_chain.sp tt freq=1.2e9` | 0 | 393.4 | 1.073 | 1.5 GHz, 28 |
+| ss | `benches/study/run.sh benches/bbl_chain.sp ss freq=0.7e9` | 0 | 311.8 | 0.974 | 0.8 GHz, 28 |
+| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold freq=2.0e9` | 0 | 402.3 | 1.138 | 2.5 GHz, 28 |
+| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot freq=2.0e9` | 0 | 231.6 | 0.899 | 2.5 GHz, 56 |
 
-Near the limit the boost no longer reaches the top of PC, and the swing falls below VDD/2 before the evaluated difference drops. At 500 MHz and ss the cell has a factor of 2.4 in frequency, 78 mV above the 200 mV target and 0.49 V of swing above VDD/2.
+The steps were coarse (tt 0.8, 1.0, 1.2, 1.5 GHz, ss 0.6, 0.7, 0.8 GHz, ff 1.5, 2.0, 2.5 GHz), so each limit lies somewhere between the two columns. At 500 MHz and ss the cell has a factor of 1.4 in frequency, against 2.4 for the eleven-device cell (1.2 GHz at ss, 2.1 GHz at tt). The gate driver costs the difference: GATEP is weak and long, so HG rises late, and at a higher frequency the header opens too late for the evaluation. A shorter GATEP buys frequency back at the price of the spreads in History independence.
 
 ## Ring bench
 
-benches/bbl_chain.sp is the ring above, written for signoff. It has a title line, instantiates el_bbl_buf_x1 by name, feeds everything from {vdd}, sets no temperature, and prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V`. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copy of the cell from benches/study/el_bbl_buf_x1.sp, and signoff drops that subcircuit once el_bbl_buf_x1 is in the library, so the schematic must keep the port order A A_N PC PC_b Y Y_N VDD VSS. The converter el_cvt_tbuf_x1 is not built, so the ring has no converter and no figure for Z.
+benches/bbl_chain.sp is the ring above, written for signoff. It has a title line, instantiates el_bbl_buf_x1 by name, feeds everything from {vdd}, sets no temperature, and prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V`. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copy of the cell from benches/study/el_bbl_buf_x1.sp, and signoff drops that subcircuit, because el_bbl_buf_x1 is in the library, and simulates the extracted cell. The schematic must therefore keep the port order A A_N PC PC_b Y Y_N VDD VSS. The converter el_cvt_tbuf_x1 is not built, so the ring has no converter and no figure for Z.
 
-We propose these signoff rows at tt and ss, following S4: wrong_bits at most 0, min_eval_diff_mV at least 200, and min_swing_V at least 0.9 (1.031 V measured at ss).
+signoff/el_cells.toml holds the ring to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least 270 (section Offset with mismatch) and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
+
+signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). In `signoff run signoff/el_cells.toml` it gave no wrong bit in 80 runs, a smallest evaluated difference of 239.8 mV (tt, sample 17; 239.8 to 280.1 mV over both corners) and a smallest swing of 0.992 V (ss, sample 29). The eleven-device cell's own offset, measured with a 2.0 um equaliser added, gives a target of 1.3 times 160.6 mV, about 210 mV, which it meets. The row asks for the 270 mV of the fourteen-device design, so it stands on signoff/pending until that cell is drawn.
 
 ## Standby
 
@@ -95,62 +210,92 @@ PC and PC_b are held at VSS with VDD on, and each input is held at VSS or VDD. A
 
 | corner | A, A_N | from VDD | from PC | from PC_b | from A | from A_N | sg13g2_buf_1 from VDD, A = 0 and A = VDD |
 |---|---|---|---|---|---|---|---|
-| tt | 0, 0 | 10.7 pA | -0.1 pA | -9.2 pA | 0 | 0 | 90.2 pA, 69.7 pA |
-| tt | VDD, 0 | 9.1 pA | -0.4 pA | -50.3 pA | 45.8 pA | 0 | |
-| tt | VDD, VDD | 9.1 pA | -0.3 pA | -86.5 pA | 41.5 pA | 41.5 pA | |
-| ss | 0, 0 | 0.39 nA | -0.18 nA | -0.18 nA | 0 | 0 | 0.52 nA, 0.45 nA |
-| ss | VDD, 0 | 0.46 nA | -0.18 nA | -0.25 nA | 8.8 pA | 0 | |
-| ss | VDD, VDD | 0.48 nA | -0.18 nA | -0.27 nA | 8.6 pA | 8.6 pA | |
-| ff, 125 C | 0, 0 | 3.0 nA | -0.31 nA | -2.2 nA | 0 | 0 | 20.6 nA, 18.2 nA |
-| ff, 125 C | VDD, 0 | 6.8 nA | -0.36 nA | -5.8 nA | 0.63 nA | 0 | |
-| ff, 125 C | VDD, VDD | 7.3 nA | -0.36 nA | -6.7 nA | 0.62 nA | 0.62 nA | |
+| tt | 0, 0 | 11.3 pA | -0.1 pA | -6.3 pA | 0 | 0 | 90.2 pA, 69.7 pA |
+| tt | VDD, 0 | 13.0 pA | -0.5 pA | -48.0 pA | 45.7 pA | 0 | |
+| tt | VDD, VDD | 14.4 pA | -0.4 pA | -84.1 pA | 41.5 pA | 41.5 pA | |
+| ss | 0, 0 | 0.79 nA | -0.18 nA | -0.53 nA | 0 | 0 | 0.52 nA, 0.45 nA |
+| ss | VDD, 0 | 0.84 nA | -0.19 nA | -0.56 nA | 7.4 pA | 0 | |
+| ss | VDD, VDD | 0.89 nA | -0.18 nA | -0.60 nA | 7.3 pA | 7.3 pA | |
+| ff, 125 C | 0, 0 | 3.5 nA | -0.32 nA | -2.6 nA | 0 | 0 | 20.6 nA, 18.2 nA |
+| ff, 125 C | VDD, 0 | 7.4 nA | -0.37 nA | -6.2 nA | 0.63 nA | 0 | |
+| ff, 125 C | VDD, VDD | 7.9 nA | -0.37 nA | -7.1 nA | 0.62 nA | 0.62 nA | |
 
-A_N = VDD with A = 0 gives the same figures as the reverse. Every current is leakage. The held input makes no path through a boost PMOS into PC (R1), because the header and footer are off and Y and Y_N stay below 80 mV in every state. The worst VDD current is below sg13g2_buf_1 at tt and ff 125 C and equal to it within 10% at ss. The input that is held at VDD feeds gate leakage (up to 0.63 nA at ff 125 C), which its driver supplies.
+A_N = VDD with A = 0 gives the same figures as the reverse. Every current is leakage. The held input makes no path through a boost PMOS into PC (R1), because the header and footer are off and Y and Y_N stay below 0.11 V in every state. The worst VDD current is below sg13g2_buf_1 at tt and ff 125 C, and 1.7 times sg13g2_buf_1 at ss, where the eleven-device cell drew 0.48 nA. The rise has two parts. HG is driven by no device in standby and settles at 28 mV at ss with GATEN at 1.0 um (97 mV and 1.28 nA with 0.3 um), and the header leaks more with its gate above VSS. The equaliser adds about 0.17 nA at ss (1.11 nA with GATEN at 0.3 um and a 0.3 um equaliser). The input that is held at VDD feeds gate leakage (up to 0.63 nA at ff 125 C), which its driver supplies.
 
 ## Charge per cycle
 
-cycle.cir meters the cell under test on its own PC, PC_b and VDD sources. A cycle runs from the falling PC crossing before its evaluation to the one after its boost, and the charge of each supply is the integral of the positive part of the current that it delivers. The pattern 0 0 1 1 1 0 0 1 0 1 1 0 gives nine checked cycles with every transition. sg13g2_buf_1 gets the same bits as full-swing data with 1 ps edges and the same load, and its VDD charge is taken over the period around each edge. The deck uses gear integration, because trapezoidal ringing at the kit buffer's sharp edge adds several fC to its positive part. `benches/study/run.sh benches/study/cycle.cir CORNER | grep ^CYCLE`
+cycle.cir meters the cell under test on its own PC, PC_b and VDD sources. A cycle runs from the falling PC crossing before its evaluation to the one after its boost, and the charge of each supply is the integral of the positive part of the current that it delivers. The pattern 0 0 1 1 1 0 0 1 0 1 1 0 gives nine checked cycles with every transition. sg13g2_buf_1 gets the same bits as full-swing data with 1 ps edges and the same load, and its VDD charge is taken over the period around each edge. The deck uses gear integration, because trapezoidal ringing at the kit buffer's sharp edge adds several fC to its positive part. `DUT=NETLIST benches/study/run.sh benches/study/cycle.cir CORNER | grep -E '^(CYCLE|SPREAD|MEAN)'`, where NETLIST is the study copy (the default), the drawn cell as `signoff extract signoff/el_cells.toml el_bbl_buf_x1` writes it, or that netlist with the new devices added by variant.tcl (no wiring on them).
 
 Mean charge per transition (fC):
 
-| corner | transition | PC | PC_b | VDD | all three |
-|---|---|---|---|---|---|
-| tt | 0->0 | 19.12 | 21.97 | 6.81 | 47.90 |
-| tt | 0->1 | 19.06 | 17.92 | 10.92 | 47.90 |
-| tt | 1->0 | 19.12 | 17.86 | 10.93 | 47.91 |
-| tt | 1->1 | 19.05 | 22.07 | 6.82 | 47.94 |
-| ss | 0->0 | 14.36 | 18.77 | 0.92 | 34.04 |
-| ss | 0->1 | 15.62 | 15.42 | 4.00 | 35.04 |
-| ss | 1->0 | 15.67 | 15.30 | 4.01 | 34.99 |
-| ss | 1->1 | 14.31 | 18.94 | 0.92 | 34.17 |
+| netlist | corner | transition | PC | PC_b | VDD | all three |
+|---|---|---|---|---|---|---|
+| study copy | tt | 0->0 | 24.19 | 20.63 | 7.44 | 52.25 |
+| study copy | tt | 0->1 | 23.70 | 20.83 | 7.72 | 52.25 |
+| study copy | tt | 1->0 | 24.12 | 20.68 | 7.83 | 52.63 |
+| study copy | tt | 1->1 | 23.79 | 20.79 | 7.42 | 52.00 |
+| study copy | ss | 0->0 | 17.80 | 15.12 | 1.79 | 34.71 |
+| study copy | ss | 0->1 | 17.83 | 15.54 | 1.79 | 35.16 |
+| study copy | ss | 1->0 | 18.21 | 15.37 | 1.77 | 35.35 |
+| study copy | ss | 1->1 | 17.60 | 15.40 | 1.70 | 34.69 |
+| drawn eleven-device cell, extracted | tt | 0->0 | 22.04 | 30.31 | 7.46 | 59.81 |
+| drawn eleven-device cell, extracted | tt | 0->1 | 22.07 | 24.60 | 11.63 | 58.30 |
+| drawn eleven-device cell, extracted | tt | 1->0 | 22.16 | 24.58 | 11.86 | 58.60 |
+| drawn eleven-device cell, extracted | tt | 1->1 | 22.03 | 30.29 | 7.37 | 59.68 |
+| drawn eleven-device cell, extracted | ss | 0->0 | 15.07 | 25.48 | 2.03 | 42.57 |
+| drawn eleven-device cell, extracted | ss | 0->1 | 17.28 | 21.07 | 4.52 | 42.87 |
+| drawn eleven-device cell, extracted | ss | 1->0 | 17.36 | 20.97 | 4.62 | 42.96 |
+| drawn eleven-device cell, extracted | ss | 1->1 | 15.03 | 25.47 | 2.05 | 42.55 |
+| drawn eleven-device cell, extracted | ff, 125 C | 0->0 | 29.28 | 42.79 | 15.00 | 87.07 |
+| drawn eleven-device cell, extracted | ff, 125 C | 0->1 | 29.27 | 35.48 | 17.82 | 82.58 |
+| drawn eleven-device cell, extracted | ff, 125 C | 1->0 | 29.45 | 35.46 | 18.15 | 83.06 |
+| drawn eleven-device cell, extracted | ff, 125 C | 1->1 | 29.22 | 42.78 | 14.82 | 86.82 |
+| extracted, devices added | tt | 0->0 | 26.90 | 26.43 | 7.70 | 61.03 |
+| extracted, devices added | tt | 0->1 | 26.70 | 26.54 | 7.90 | 61.15 |
+| extracted, devices added | tt | 1->0 | 26.75 | 26.52 | 7.93 | 61.20 |
+| extracted, devices added | tt | 1->1 | 26.89 | 26.35 | 7.66 | 60.90 |
+| extracted, devices added | ss | 0->0 | 19.57 | 19.99 | 2.31 | 41.87 |
+| extracted, devices added | ss | 0->1 | 19.64 | 20.23 | 2.30 | 42.17 |
+| extracted, devices added | ss | 1->0 | 19.59 | 20.12 | 2.33 | 42.04 |
+| extracted, devices added | ss | 1->1 | 19.55 | 19.97 | 2.32 | 41.85 |
+| extracted, devices added | ff, 125 C | 0->0 | 33.98 | 33.52 | 15.34 | 82.84 |
+| extracted, devices added | ff, 125 C | 0->1 | 33.90 | 33.18 | 15.50 | 82.58 |
+| extracted, devices added | ff, 125 C | 1->0 | 34.07 | 33.27 | 15.49 | 82.84 |
+| extracted, devices added | ff, 125 C | 1->1 | 33.91 | 33.22 | 15.39 | 82.51 |
 
-Spread, the largest less the smallest over all nine cycles (fC), and its ratio to the spread of sg13g2_buf_1's VDD charge:
+Spread, the largest less the smallest over all nine cycles (fC), and the worst of the four over the spread of sg13g2_buf_1's VDD charge:
 
-| corner | PC | PC_b | VDD | all three | sg13g2_buf_1 | PC ratio | all-three ratio |
+| netlist | corner | PC | PC_b | VDD | all three | sg13g2_buf_1 | worst ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 0.14 | 4.57 | 4.18 | 0.29 | 13.29 | 0.011 | 0.022 |
-| ss | 1.47 | 4.35 | 3.12 | 1.25 | 11.74 | 0.125 | 0.106 |
-| ff, -40 C | 0.37 | 4.75 | 4.21 | 0.78 | 14.94 | 0.025 | 0.052 |
-| ff, 125 C | 0.84 | 6.22 | 3.51 | 2.94 | 14.93 | 0.056 | 0.197 |
+| study copy | tt | 0.50 | 0.45 | 0.42 | 0.94 | 13.29 | 0.071 |
+| study copy | ss | 0.64 | 0.61 | 0.10 | 1.08 | 11.74 | 0.092 |
+| study copy | ff, -40 C | 0.54 | 0.25 | 0.34 | 0.51 | 14.94 | 0.036 |
+| study copy | ff, 125 C | 1.10 | 0.46 | 0.34 | 0.78 | 14.93 | 0.074 |
+| drawn eleven-device cell, extracted | tt | 0.16 | 6.18 | 4.50 | 1.90 | 13.29 | 0.465 |
+| drawn eleven-device cell, extracted | ss | 2.37 | 4.88 | 2.62 | 0.71 | 11.74 | 0.416 |
+| drawn eleven-device cell, extracted | ff, 125 C | 0.92 | 7.52 | 3.46 | 5.18 | 14.93 | 0.504 |
+| extracted, devices added | tt | 0.27 | 0.64 | 0.28 | 0.68 | 13.29 | 0.051 |
+| extracted, devices added | ss | 0.12 | 0.56 | 0.05 | 0.64 | 11.74 | 0.054 |
+| extracted, devices added | ff, 125 C | 0.83 | 0.47 | 0.18 | 0.55 | 14.93 | 0.055 |
 
-The charge depends on whether the value changes, not on the value. When it changes, the header must charge the new high output from its low level, so VDD gives about 4 fC more and PC_b about 4 fC less. That is the recover tail described above, which leaves the old high output near 0.9 V. At tt the two cancel in the sum to 0.29 fC. At ss PC also differs by 1.3 fC between change and repeat, and both ratios are just above 0.1. For el_bbl_mux2_x1, whose locked limit is 0.1 at tt and ss, this means that ss is the binding corner. The widths trade the two ratios against each other through the boost NMOS, and none of the variants in the last section meets 0.1 for both at ss.
+In the eleven-device cell the charge depended on whether the value changed: VDD gave about 4 fC more and PC_b about 4 fC less on a change, and the ratios reached 0.125 for PC and 0.197 for the sum. With the equaliser and the gate driver no supply keeps a change-or-repeat term above 0.3 fC. In the study copy PC still follows the value itself by about 0.4 fC at tt (23.7 fC for a one, 24.1 fC for a zero), which comes from the equaliser written with ng=2 and is smaller in the extracted cell, whose equaliser fingers are opposed. The sum over the three supplies is now the largest spread at tt and ss, because the small terms of each supply add. pc_charge_buf, the specification's bench on the buffer with every transition of real drivers, gives the signoff figures (stretch rows, section Ring bench).
 
 ## Boost path and isolation devices
 
 While a cell is boosted, its driver evaluates the next bit, so both of the cell's inputs sit between the rails. Current can then flow from PC through the boost PMOS, the high output, the evaluation devices and the low output into PC_b (review S1). boost_path.cir measures it in two chains, one of el_bbl_buf_x1 throughout and one in which every stage has one NMOS of w_isolation, gated by PC_b, between each output and its two evaluation devices. The transient current at the outputs also charges the junctions of the evaluation stage, so the deck sets a static copy of each evaluation stage (header, footer, evaluation and isolation devices) to the voltages of the transient at every 1/64 period and reads the current that it delivers into the low output. The window is the middle of the boost, with PC above 3/4 VDD, where header, footer and bridge are off. `benches/study/run.sh benches/study/boost_path.cir CORNER | grep ^BOOST`
 
+The chain of el_bbl_buf_x1 now uses the fourteen-device study copy. The isolated chain and the static copies are still built from the eleven-device topology inside the deck, with the header and footer on PC_b. In the window both are off in either topology, so the static copy still reads the path, but the isolated chain is no longer a variant of the present cell.
+
 | corner | path peak, data repeats / changes (uA) | path charge in the window, repeats / changes (fC) | swing at boost top (V) | PC charge per boost (fC) | evaluated difference, smallest (mV) |
 |---|---|---|---|---|---|
-| tt, no isolation | 1.05 to 1.07 / 1.22 to 1.24 | 0.054 / 0.137 to 0.141 | 1.178 to 1.187 | 17.39 to 17.61 | 249 |
-| tt, isolation 1.9 um | below 1.5 nA | below 0.0002 | 1.184 to 1.188 | 15.37 to 15.53 | 208 |
-| ss, no isolation | 0.61 to 0.71 / 0.81 to 0.94 | 0.064 to 0.077 / 0.161 to 0.192 | 1.024 to 1.039 | 13.06 to 14.25 | 279 |
-| ss, isolation 1.9 um | below 12.5 nA | below 0.0004 | 1.043 to 1.050 | 12.14 to 12.95 | 229 |
-| ff, -40 C, no isolation | 1.11 to 1.16 / 2.90 to 3.02 | 0.019 to 0.020 / 0.121 to 0.123 | 1.309 to 1.315 | 20.44 to 20.96 | 244 |
-| ff, -40 C, isolation 1.9 um | below 3 pA | below 0.0003 | 1.313 to 1.315 | 18.14 to 18.22 | 206 |
-| ff, 125 C, no isolation | 0.08 / 3.60 to 3.63 | -0.035 / 0.104 to 0.105 | 1.308 to 1.312 | 19.60 to 20.45 | 335 |
-| ff, 125 C, isolation 1.9 um | below 4 nA | below 0.025 in magnitude | 1.311 to 1.313 | 16.23 to 16.46 | 332 |
+| tt | 14.7 to 16.1 / 13.7 to 14.9 | 1.75 to 1.96 / 1.58 to 1.74 | 1.15 to 1.16 | 18.7 to 19.2 | 333 |
+| ss | 7.0 to 8.2 / 6.4 to 7.4 | 1.16 to 1.39 / 1.11 to 1.30 | 1.03 | 13.4 to 14.1 | 351 |
+| ff, -40 C | 19.1 to 20.5 / 18.5 to 19.6 | 1.79 to 1.96 / 1.61 to 1.75 | 1.30 to 1.31 | 23.1 to 23.6 | 332 |
+| ff, 125 C | 35.4 to 36.6 / 33.4 to 34.6 | 5.28 to 5.48 / 4.94 to 5.17 | 1.27 to 1.28 | 25.6 to 26.7 | 373 |
 
-The evaluated difference at ss with narrower isolation devices:
+The eleven-device cell drew at most 1.24 uA at tt, 0.94 uA at ss and 3.6 uA at ff 125 C, and at most 0.19 fC a boost. The path is now ten to fifteen times stronger. The driver's header opens fully on its own HG while the cell under test boosts, so the driver's evaluated levels, which are the cell's inputs, sit higher and turn the cell's evaluation devices further on. The path charge differs by 0.2 to 0.5 fC between a repeat and a change of the driver's next bit, and the cycle spreads of Charge per cycle include it. We still add no isolation devices, because those spreads stay below a tenth of sg13g2_buf_1's at every corner, while isolation costs evaluated difference and two devices. The mux2 has more evaluation devices between its outputs, and its decision must include this path (Probes for the second review, case 1).
+
+For the eleven-device cell, the evaluated difference at ss with narrower isolation devices was:
 
 | w_isolation | command | smallest evaluated difference (mV) |
 |---|---|---|
@@ -159,7 +304,7 @@ The evaluated difference at ss with narrower isolation devices:
 | 1.0 um | `benches/study/run.sh benches/study/boost_path.cir ss w_isolation=1.0u` | 199 |
 | 0.5 um, as in the probe | `benches/study/run.sh benches/study/boost_path.cir ss w_isolation=0.5u` | 162 |
 
-We do not add isolation devices to el_bbl_buf_x1.
+For that cell we concluded:
 
 - The path is real but small with real driver levels: at most 0.94 uA at ss and 3.6 uA at ff 125 C, and 0.19 fC per boost at most.
 - Its data dependence is whether the driver's next bit differs from the held one, 0.13 fC at ss. That is a tenth of the cell's own PC spread at ss (1.47 fC), and the buffer's two pull paths are mirror images, so the value itself does not matter.
@@ -176,18 +321,24 @@ restart.cir runs four periods, stops with PC at its trough (P stages evaluating)
 |---|---|---|---|---|
 | tt | PC | 20 ns | the pattern from before the stop, resumed | 6 |
 | tt | PC_b | 20 ns | the pattern from before the stop, N stages repeat their last value once | 1 |
-| ss | PC | 20 ns | the pattern from before the stop, resumed | 6 |
-| ss | PC_b | 20 ns | as tt | 1 |
-| ss | PC | 1 us | the old pattern, one stage below VDD/2 at its first top | 1 |
-| ss | PC_b | 1 us | as tt | 3 |
-| ff, 125 C | PC | 1 us | a different pattern | 2 |
-| ff, 125 C | PC_b | 1 us | as tt | 1 |
+| ss | PC | 20 ns | as tt, PC first | 6 |
+| ss | PC_b | 20 ns | as tt, PC_b first | 1 |
+| ss | PC | 1 us | as tt, PC first | 0 |
+| ss | PC_b | 1 us | as tt, PC_b first | 3 |
+| ff, 125 C | PC | 1 us | the pattern from before the stop, shifted by one value | 2 |
+| ff, 125 C | PC_b | 1 us | as tt, PC_b first | 1 |
+
+The eleven-device cell gave the same counts, except 1 at ss with PC first after 1 us, and at ff 125 C its ring came back with a different pattern.
 
 In both orders the first stage of the chain carries the source's data from its top at `go` + 1.5 periods and the fourth from `go` + 3 periods, so every stage carries an input-defined value after three periods. Before that a stage boosts what it evaluated before the stop, what it evaluates from such a stage, or an undefined level. The ring shows that the evaluated difference left on the stages that were evaluating at the stop survives 1 us of standby at ss and comes back as data. The datasheet should therefore treat the first three periods after a restart as invalid and not count on standby to clear the data.
 
+## Layout
+
+The drawn cell and cells/el_bbl_buf_x1.sch are still the eleven-device buffer of commit d8a88e9, and every signoff figure of el_bbl_buf_x1 is for that cell. The synthesiser does not yet route the fourteen-device netlist. Its column search puts the boost pair on the axis, and that column leaves room for four Metal1 rows between its contact straps, while seven nets (Y, Y_N, PC, PC_b, HG, VE and VF) must cross the axis. A router that jogs trunks between rows on Metal2 and a placement that splits N and P columns got seven of nine nets routed and stopped at Y. That work is kept on the branch split-trunks, with its failing test, for the mux2 layout, which needs the same resources. Until then the study copy holds the design, and the extracted figures above come from the drawn cell with the new devices added by variant.tcl, without their wiring.
+
 ## How the widths were chosen
 
-Each row changes the chosen cell as shown. The ring gives the evaluated difference and swing, and cycle.cir the spreads (largest less smallest over the nine cycles).
+The widths of the eleven devices were chosen before the equaliser and the gate driver were added, and the table below is from that cell. The new devices were sized in History independence and left the other widths as they were. Each row changes the eleven-device cell as shown. The ring gives the evaluated difference and swing, and cycle.cir the spreads (largest less smallest over the nine cycles).
 
 | change | ss diff (mV) | ss swing (V) | tt diff (mV) | tt swing (V) | PC spread ss, tt (fC) | all-three spread ss, tt (fC) |
 |---|---|---|---|---|---|---|
@@ -212,9 +363,12 @@ Before the final runs we searched widths at random with the cell under test driv
 
 ## Open points
 
-- Mismatch was not simulated. The restart runs use perfectly matched cells.
-- The charge spread at ss is just above 0.1 of sg13g2_buf_1's spread for PC and for all three supplies together. It comes from the recover tail, which no width that we tried removes without losing the 200 mV.
-- The highest evaluate-phase level (0.88 V at ss, 1.02 V at ff -40 C) is the figure that the converter must clear.
+- el_bbl_mux2_x1 misses the four locked rows on its schematic at ss (section History independence). Its circuit is decided with its layout, on the extracted netlist.
+- ss at -40 C is the weak corner of the gate driver (review G2), and GATEP's opening point depends on HG's wiring (review G1). Both are decided with the mux2.
+- The gate driver costs frequency margin: the ring fails at 0.8 GHz at ss, against 1.25 GHz for the eleven-device cell.
+- The boost path is ten times stronger than in the eleven-device cell. The spreads include it, but the mux2 has more devices on it.
+- The restart runs and the charge runs use perfectly matched cells. Mismatch was simulated for the offset and in signoff's ring only.
+- The highest evaluate-phase level (0.84 V at ss, 0.96 V at ff -40 C) is the figure that the converter must clear.
 
 ## Sign-off model
 
