@@ -143,7 +143,7 @@ The mux2 schematic carries the same equaliser and gate driver, and it does not y
 | tt | 1.47 | 2.02 | 2.58 | 3.39 | 21.55 | 0.068, 0.094, 0.120, 0.157 |
 | ss | 3.07 | 2.78 | 0.42 | 3.75 | 19.28 | 0.159, 0.144, 0.022, 0.194 |
 
-Most of the remainder is still a change-or-repeat term in VDD and a term in PC_b that follows the next value. A probe of the mux2 schematic (benches/study/mux_cycle.cir with the variant in /tmp, not committed) traced the PC_b term to VE and VF, which are left at different levels by the last evaluation and meet the old low output through the half-evaluated inputs of the next value. It found that the outputs are still 0.13 to 0.18 V apart when HG opens, because between the two clock thresholds neither the PMOS equaliser nor the boost devices conduct well. A variant that links VE to VF with an NMOS gated by PC, resets both outputs to VSS with an NMOS pair gated by a second clocked inverter (on from about PC_b = 0.55 V until HG rises) and drops the PMOS equaliser met about 0.7 of the mux's limits:
+Most of the remainder is still a change-or-repeat term in VDD and a term in PC_b that follows the next value. The schematic writes the bridge and the equaliser with ng=2, which gives Y their inner diffusion. Written as opposed fingers, as they will be drawn, the PC spread in mux_cycle.cir falls from 1.07 to 0.79 fC at tt and from 1.30 to 1.20 fC at ss, and the other spreads move by less than 0.25 fC. A probe of the mux2 schematic (benches/study/mux_cycle.cir with the variant in /tmp, not committed) traced the PC_b term to VE and VF, which are left at different levels by the last evaluation and meet the old low output through the half-evaluated inputs of the next value. It found that the outputs are still 0.13 to 0.18 V apart when HG opens, because between the two clock thresholds neither the PMOS equaliser nor the boost devices conduct well. A variant that links VE to VF with an NMOS gated by PC, resets both outputs to VSS with an NMOS pair gated by a second clocked inverter (on from about PC_b = 0.55 V until HG rises) and drops the PMOS equaliser met about 0.7 of the mux's limits:
 
 | variant, mux2 schematic, mux_cycle.cir | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | evaluated difference (mV) |
 |---|---|---|---|---|---|---|
