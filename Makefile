@@ -6,11 +6,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := el_tap el_inv_x1 el_bbl_buf_x1
+CELLS := el_tap el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1
 LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1
-DUAL_RAIL_CELLS := el_bbl_buf_x1
+DUAL_RAIL_CELLS := el_bbl_buf_x1 el_bbl_mux2_x1
 # Cells with a schematic and no layout yet
-SCHEMATIC_CELLS := el_bbl_mux2_x1
+SCHEMATIC_CELLS :=
 SOURCES := tech/rules.tcl tech/rule_exceptions.tcl tech/template.tcl $(wildcard synth/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
@@ -40,6 +40,9 @@ build/mag/%.mag: build/netlist/%.spice $(SOURCES)
 	@mkdir -p $(@D) build/lef build/gds
 	EL_CELL=$* $(MAGIC) synth/synth.tcl </dev/null >build/mag/$*.log 2>&1 \
 	    || { cat build/mag/$*.log; exit 1; }
+
+# A planned cell is drawn again when its plan changes.
+$(patsubst cells/%.plan,build/mag/%.mag,$(wildcard cells/*.plan)): build/mag/%.mag: cells/%.plan
 
 build/gds/%.gds: build/mag/%.mag synth/psd_band.py
 	klayout -b -r synth/psd_band.py -rd source=build/gds/$*.magic.gds \

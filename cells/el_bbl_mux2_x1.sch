@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=HEADER
 l=0.13u
 w=2.80u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,7 +223,7 @@ C {lab_pin.sym} 260 800 0 1 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=BOOSTN
 l=0.13u
 w=1.00u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -235,7 +235,7 @@ C {lab_pin.sym} 500 800 0 1 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=BOOSTN_N
 l=0.13u
 w=1.00u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -257,8 +257,8 @@ C {opin.sym} -200 360 0 0 {name=p90 lab=Y_N}
 C {iopin.sym} -200 400 0 0 {name=p91 lab=VDD}
 C {iopin.sym} -200 440 0 0 {name=p92 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=GATEP
-l=0.40u
-w=0.30u
+l=0.13u
+w=1.00u
 ng=2
 m=1
 model=sg13_lv_pmos

@@ -24,12 +24,12 @@ First review
      - Swapping every true and false pin maps the mux2 pull-up S D1 + S_N D0 onto S_N D1_N + S D0_N, which is not the false pull-up, so the mirror step rejects a correct el_bbl_mux2_x1.
      - serious
      - The mirror is found as a netlist automorphism that swaps some pin pairs and keeps the rest. For the mux2 it swaps D0, D1 and Y and keeps S and S_N.
-     - tests/mirror.test: the buffer swaps A and Y, the fully connected mux2 swaps D0, D1 and Y and keeps S and S_N, swapping S as well has no map, and netlists with no mirror are refused. el_bbl_buf_x1 is drawn on that mirror and passes signoff's lvs.
+     - tests/mirror.test: the buffer swaps A and Y, the fully connected mux2 swaps D0, D1 and Y and keeps S and S_N, swapping S as well has no map, and netlists with no mirror are refused. el_bbl_buf_x1 and el_bbl_mux2_x1 are drawn on that mirror and pass signoff's lvs and logic (tests/bbl.test checks the mux2's planned half against its image).
    * - R3
      - The mux needs more Metal1 crossings of the axis than a 3.78 um cell leaves, and kit-width rails leave the first track 0.12 um from the rail, below M1.b.
      - serious
      - Cell template counts the crossings of every cell and sets the height to 4.62 um. The rail is 0.30 um, so the first track clears it by 0.19 um. PC and PC_b are Metal2 pins on the axis.
-     - Cell template; tests/template.test; tests/mirror.test counts 4, 8 and 16 crossings for buf, mux2 and mux4; signoff drc and abutment of el_tap and el_inv_x1 (pass). el_bbl_mux4_x1 does not fit and is pending.
+     - Cell template; tests/template.test; tests/mirror.test counts 4, 8 and 16 crossings for buf, mux2 and mux4; signoff drc and abutment of every drawn cell (pass). The drawn mux2 needs eleven crossings, routes them on Metal3 rows at 4.62 um and has PC and PC_b as Metal2 pins on the axis (Cell template, section Crossings of the drawn mux2). The buffer's clock pins are still Metal1 (template:el_bbl_buf_x1:clock_pins). el_bbl_mux4_x1 does not fit and is pending.
    * - R4
      - The rule reader stops on the kit as shipped, because Magic and the KLayout values disagree on AFil.b, MFil.a1, MFil.b and Seal.f, Magic gives PWB.f twice and some messages lack a closing quote.
      - serious
@@ -74,7 +74,7 @@ First review
      - Separate evaluation networks keep the internal nodes of the series pairs charged from earlier cycles. The sixteen-device el_bbl_mux2_x1 spread 3.7 fC of PC charge against 17.6 fC for sg13g2_mux2_1 (ratio 0.21).
      - serious
      - Fully connected networks with twelve devices, in which every internal node conducts to an output in every evaluation (probe: 0.003 fC).
-     - pc_charge on the fully connected el_bbl_mux2_x1 schematic at tt and ss (signoff items ``*_ratio/schematic``, figures in Sizing of el_bbl_buf_x1, section History independence). The extracted mux2 and the bridge-removed and false-rail-load faults come with its layout (brief:fault:bridge_removed, brief:fault:false_rail_load).
+     - pc_charge on the extracted el_bbl_mux2_x1 at tt and ss in signoff, and on its schematic before it was drawn (Sizing of el_bbl_buf_x1, sections History independence and Mux2 layout). The extracted cell misses all four rows, mostly through the wiring of its internal nodes, so the rows and the faults bridge_removed and false_rail_load, which signoff runs, stand on signoff/pending.
 
 Second review
 -------------
@@ -94,7 +94,7 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - el_bbl_mux2_x1 boosted at ss with Y high while its drivers evaluate, so every data pair sits between the rails. Current flows from PC through the boost PMOS, Y, the data devices and Y_N into PC_b, past the header and footer. The probe drew 0.34 uA with every data input at 0.38 V and 8.05 uA at 0.58 V. With selects between the rails too, the current depends on the data by 0.15 uA, about 0.36 fC in a 1 ns boost. Ideal full-swing inputs show 0.6 nA, so a pc_charge bench with ideal drivers misses the path.
      - serious
      - The pc_charge bench must drive every input from an extracted opposite-phase BBL gate on its own metered supplies. PC_b-gated isolation devices at each output cut the probe's current to 0.3 nA in every case. The sizing study decides on them, with their cost in evaluated difference (55 mV to 42 mV in the probe) and in crossings (Cell template).
-     - pc_charge drives every input of the cell under test from an extracted opposite-phase gate fed by another, and signoff runs it at tt and ss. In the eleven-device buffer the path drew at most 0.94 uA at ss and 0.19 fC a boost. With the gate driver the driver's evaluated levels are higher and the path draws up to 8.2 uA at ss and 1.96 fC a boost at tt, with 0.2 to 0.5 fC of data dependence, which the buffer's cycle spreads include (Sizing of el_bbl_buf_x1, section Boost path and isolation devices). The mux2 decides on isolation with its layout (brief:proof:boost_path).
+     - pc_charge drives every input of the cell under test from an extracted opposite-phase gate fed by another, and signoff runs it at tt and ss. In the eleven-device buffer the path drew at most 0.94 uA at ss and 0.19 fC a boost. With the gate driver the driver's evaluated levels are higher and the path draws up to 8.2 uA at ss and 1.96 fC a boost at tt, with 0.2 to 0.5 fC of data dependence, which the buffer's cycle spreads include (Sizing of el_bbl_buf_x1, section Boost path and isolation devices). The drawn mux2 keeps no isolation either, and pc_charge runs on it with the same drivers in signoff. Its boost-path current was not measured apart (brief:proof:boost_path).
    * - S2
      - After standby, the clock that rises first boosts gates that never evaluated, so they latch a value set by mismatch. It passes down the pipeline and the converter stores it as valid, so Z changes at random.
      - serious
@@ -164,12 +164,12 @@ The gate driver of the header and footer (GATEP and GATEN, Sizing of el_bbl_buf_
      - At ss, 1.08 V and 125 C, HG rises through GATEP's resistance and peaks 0.19 V below PC_b (0.09 V at tt), so the opening point depends on GATEP's strength and HG's capacitance as well as on the threshold. Sampled when PC rises through VDD/4, the evaluated difference falls to 69 mV with GATEP at l = 0.7 um, and to 226 mV and 100 mV with 2 fF and 3 fF of wiring on HG. The usable factor in GATEP's strength is about 1.5, not 1.75.
      - moderate
      - No change to the sizes yet. The study states the dependence and the measured margins (evaluated difference where PC crosses PC_b, 392 mV at ss on the extracted variant, 416 mV with 2 fF more on HG). GATEP and HG are sized again on the extracted mux2 at ss with its HG capacitance and 1 fF more, against the six-sigma offset, when the mux2 is drawn.
-     - chain_eval_diff at tt and ss with mismatch on the drawn buffer (at least 270 mV); the mux2 layout issue for the re-sizing.
+     - chain_eval_diff at tt and ss with mismatch on the drawn buffer (at least 270 mV). On the drawn mux2 HG carries about 10 fF of wiring and rose to 0.19 to 0.34 V at ss with the old GATEP, so the mux failed every ss run. GATEP is now 1.0 um by 0.13 um in the mux2 and HG reaches about 1.0 V (Sizing of el_bbl_buf_x1, section Mux2 layout). The 1 fF sensitivity run and the buffer's GATEP were not redone.
    * - G2
      - At ss and -40 C the header opens earlier while the equaliser is slower, and the change-or-repeat term returns: VDD spread 1.22 fC at 1.2 V in the reviewer's chain. Our cycle.cir at ss, -40 C and 1.08 V gave a sum spread of 1.65 fC on the study copy (0.14 of sg13g2_buf_1) and 0.81 fC on the extracted variant. The signed-off corners do not include it.
      - moderate
      - ss at -40 C is a reported corner of the study (run.sh corner ss_cold). The GATEP length is chosen against both ends of the temperature range with the mux2.
-     - benches/study/cycle.cir at ss_cold (Sizing of el_bbl_buf_x1, section History independence); the mux2 layout issue.
+     - benches/study/cycle.cir at ss_cold (Sizing of el_bbl_buf_x1, section History independence). The drawn mux2 was not run at ss and -40 C.
    * - G3
      - If standby is entered with PC_b falling last, GATEP discharges HG only to about its threshold and HG decays by leakage: at tt the VDD current is 66 nA 2 ns after entry and 0.21 nA after 1 us, against 15 pA at DC.
      - minor

@@ -1,7 +1,80 @@
 namespace eval bbl {}
 
-proc bbl::draw {frame rules netlist} {
-    cmos::paint_cell $frame [layout $frame $rules $netlist] $netlist
+proc bbl::draw {frame rules netlist {plan {}}} {
+    cmos::paint_cell $frame [layout $frame $rules $netlist $plan] $netlist
+}
+
+# PLAN
+# A plan gives the left half's columns from the outer edge to the axis, each
+# {gate n-finger {left right} p-finger {left right} ?space?} with - for no
+# finger, and the routing: Metal3 rows, Metal1 rows and the lowest gate
+# contact of a lone N column on a Metal3 net. A plan is read as data.
+proc bbl::read_plan {path} {
+    if {![file isfile $path]} {
+        return -code error "bbl: plan $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}]} {
+        return -code error "bbl: plan $path is not a list of keys and values"
+    }
+    foreach key [dict keys $text] {
+        if {$key ni {columns metal3 rows pad_floor}} {
+            return -code error "bbl: plan $path has an unknown key $key (known: columns, metal3, rows, pad_floor)"
+        }
+    }
+    if {![dict exists $text columns]} {
+        return -code error "bbl: plan $path has no columns"
+    }
+    return $text
+}
+
+# The planned half as columns of the half's fingers, each finger turned so
+# that its left and right nets are the planned ones.
+proc bbl::planned_half {fingers plan} {
+    set byname {}
+    foreach finger $fingers {
+        dict set byname [dict get $finger name] $finger
+    }
+    set order {}
+    foreach entry [dict get $plan columns] {
+        if {[llength $entry] ni {5 6}} {
+            return -code error "bbl: plan column \"$entry\" is not {gate n {left right} p {left right} ?space?}"
+        }
+        lassign $entry gate n n_nets p p_nets space
+        set column [dict create gate $gate n "" p ""]
+        if {$space ne ""} {
+            dict set column space $space
+        }
+        foreach type {n p} name [list $n $p] nets [list $n_nets $p_nets] {
+            if {$name eq "-"} continue
+            if {![dict exists $byname $name]} {
+                return -code error "bbl: plan names $name, which is no finger of the half or is placed twice"
+            }
+            set finger [dict get $byname $name]
+            dict unset byname $name
+            if {[dict get $finger type] ne $type} {
+                return -code error "bbl: plan places $name in the [string toupper $type] row"
+            }
+            if {[dict get $finger gate] ne $gate} {
+                return -code error "bbl: plan gives $name the gate $gate, not [dict get $finger gate]"
+            }
+            set own [list [dict get $finger left] [dict get $finger right]]
+            if {$own ne $nets} {
+                set finger [cmos::flip $finger]
+            }
+            if {[list [dict get $finger left] [dict get $finger right]] ne $nets} {
+                return -code error "bbl: plan gives $name the nets $nets, not $own"
+            }
+            dict set column $type $finger
+        }
+        lappend order $column
+    }
+    if {[dict size $byname]} {
+        return -code error "bbl: plan leaves out [join [lsort [dict keys $byname]] {, }]"
+    }
+    return $order
 }
 
 # The half's devices: the left member of each mirror pair, and each device
@@ -37,7 +110,7 @@ proc bbl::half_devices {netlist sides} {
 # Columns of the whole cell: the left half's, then their mirror images in
 # reverse order, so the placement is symmetric about the axis and the two
 # middle columns share the diffusion of a net that the mirror keeps.
-proc bbl::columns {netlist} {
+proc bbl::columns {netlist {plan {}}} {
     set mirror [mirror::find $netlist]
     puts [mirror::describe [dict get $netlist cell] $mirror]
     set sides [mirror::sides $netlist $mirror]
@@ -45,17 +118,27 @@ proc bbl::columns {netlist} {
     set half [dict create cell [dict get $netlist cell] ports [dict get $netlist ports] \
         devices [half_devices $netlist $sides]]
     set fingers [cmos::fingers $half]
-    set shared {}
-    dict for {net other} $image {
-        if {$net eq $other && $net ni {VDD VSS}} {
-            lappend shared $net
+    if {[llength $plan]} {
+        set order [planned_half $fingers $plan]
+    } else {
+        set shared {}
+        dict for {net other} $image {
+            if {$net eq $other && $net ni {VDD VSS}} {
+                lappend shared $net
+            }
         }
+        set order [cmos::order [cmos::columns $fingers] $shared]
     }
-    set order [cmos::order [cmos::columns $fingers] $shared]
 
+    # the space before a column stands after its image
     set full $order
-    foreach column [lreverse $order] {
+    set count [llength $order]
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set column [lindex $order $index]
         set copy [dict create gate [dict get $image [dict get $column gate]]]
+        if {$index + 1 < $count && [dict exists [lindex $order [expr {$index + 1}]] space]} {
+            dict set copy space [dict get [lindex $order [expr {$index + 1}]] space]
+        }
         foreach type {n p} {
             set finger [dict get $column $type]
             if {$finger ne ""} {
@@ -75,8 +158,8 @@ proc bbl::columns {netlist} {
 # The whole cell is routed at once on the symmetric placement, with Metal2
 # straps. The routing itself is not mirrored, because the cross-coupled
 # boost pair cannot be: a Y shape on the axis would be its own image, Y_N.
-proc bbl::layout {frame rules netlist} {
-    set order [columns $netlist]
+proc bbl::layout {frame rules netlist {plan {}}} {
+    set order [columns $netlist $plan]
     set fingers {}
     foreach column $order {
         foreach type {n p} {
@@ -86,8 +169,18 @@ proc bbl::layout {frame rules netlist} {
         }
     }
     set pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}]
-    set built [cmos::layout $frame $rules $netlist [dict create fingers $fingers order $order pins $pins \
-        odd_sites 1 cross_rails 1 metal2_straps 1 metal2_first 1 track_rows 1]]
+    set options [dict create fingers $fingers order $order pins $pins \
+        odd_sites 1 cross_rails 1 metal2_straps 1 metal2_first 1 track_rows 1]
+    # A planned cell has PC and PC_b as the template's Metal2 pins on the
+    # axis. The buffer's search does not route with them yet.
+    if {[llength $plan]} {
+        dict set options axis_pins [dict create PC [dict get $frame pc_span] PC_b [dict get $frame pcb_span]]
+        dict set options metal3 [expr {[dict exists $plan metal3] ? [dict get $plan metal3] : {}}]
+        dict set options rows [expr {[dict exists $plan rows] ? [dict get $plan rows] : {}}]
+        dict set options pad_floor [expr {[dict exists $plan pad_floor] ? [dict get $plan pad_floor] : 0}]
+        dict set options fine_rows 1
+    }
+    set built [cmos::layout $frame $rules $netlist $options]
     if {[dict get $built sites] % 2 == 0} {
         return -code error "bbl: [dict get $netlist cell] is [dict get $built sites] sites wide, so no site centre lies on its axis"
     }

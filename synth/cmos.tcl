@@ -262,6 +262,9 @@ proc cmos::place {order rules netlist fingers} {
             }
             set pitch [expr {max($pitch, $need)}]
         }
+        if {[dict exists $column space]} {
+            set pitch [expr {$pitch + [dict get $column space]}]
+        }
         lappend xs [expr {[lindex $xs end] + $pitch}]
         set previous $column
     }
@@ -338,7 +341,12 @@ proc cmos::layout {frame rules netlist {options {}}} {
         cross_rails   0 \
         metal2_straps 0 \
         metal2_first  0 \
-        track_rows    0]
+        track_rows    0 \
+        metal3        {} \
+        pad_floor     0 \
+        fine_rows     0 \
+        rows          {} \
+        axis_pins     {}]
     dict for {key value} $options {
         if {![dict exists $defaults $key]} {
             return -code error "cmos: unknown layout option $key (known: [join [dict keys $defaults] {, }])"
@@ -371,8 +379,17 @@ proc cmos::layout {frame rules netlist {options {}}} {
     channel_poly layout $frame $rules $order $xs
 
     # SIGNAL NETS
-    set context [dict create width $width options $options frame $frame]
-    set pins [route::run layout $rules $context [route::jobs $netlist $fingers $order $xs $terminals]]
+    set context [dict create width $width options $options frame $frame axis_pins {}]
+    dict for {net span} [dict get $options axis_pins] {
+        dict set context axis_pins $net [list [expr {$width / 2}] {*}$span]
+    }
+    set jobs [route::jobs $netlist $fingers $order $xs $terminals]
+    set first {}
+    foreach net [dict keys [dict get $options metal3]] {
+        lappend first {*}[lsearch -all -inline -index 0 -exact $jobs $net]
+    }
+    set rest [lmap job $jobs {expr {[dict exists [dict get $options metal3] [lindex $job 0]] ? [continue] : $job}}]
+    set pins [route::run layout $rules $context [concat $first $rest]]
 
     return [dict create layout $layout pins $pins sites $sites width $width]
 }
@@ -571,6 +588,11 @@ proc cmos::signal_nets {netlist fingers} {
 proc cmos::label_pins {layout pins netlist} {
     set ports [dict get $netlist ports]
     foreach pin $pins {
+        set layer metal1
+        if {[llength $pin] == 6} {
+            set layer [lindex $pin 1]
+            set pin [lreplace $pin 1 1]
+        }
         lassign $pin net x0 y0 x1 y1
         set class input
         foreach shape $layout {
@@ -579,6 +601,6 @@ proc cmos::label_pins {layout pins netlist} {
                 break
             }
         }
-        paint::pin $net [expr {[lsearch -exact $ports $net] + 1}] $class signal metal1 $x0 $y0 $x1 $y1
+        paint::pin $net [expr {[lsearch -exact $ports $net] + 1}] $class signal $layer $x0 $y0 $x1 $y1
     }
 }

@@ -13,8 +13,12 @@ proc route::run {layoutVar rules context jobs} {
     variable tries 0
     variable failed ""
     variable deepest 0
+    variable reason ""
+    variable why ""
     if {![next layout $rules $context $jobs 0]} {
-        return -code error "route: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)"
+        variable why
+        set detail [expr {$why eq "" ? "" : ", $why"}]
+        return -code error "route: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)$detail"
     }
     return $pins
 }
@@ -61,12 +65,14 @@ proc route::next {layoutVar rules context jobs index} {
         return 1
     }
     lassign [lindex $jobs $index] net ends gate_columns
+    variable reason ""
     set saved_layout $layout
     set saved_pins $pins
     set moves [moves $layout $rules $context $net $ends $gate_columns]
     if {![llength $moves] && $index >= $deepest} {
         set deepest $index
         set failed $net
+        variable why $reason
     }
     foreach move $moves {
         if {[incr tries] > $budget} {
@@ -104,10 +110,23 @@ proc route::moves {layout rules context net ends gate_columns} {
     if {![llength $ends] && !$port} {
         return [list [list [dict create bar {} shapes {}] ""]]
     }
+    if {[dict exists $options metal3 $net]} {
+        return [metal3_moves $layout $rules $context $net $ends $gate_columns [dict get $options metal3 $net] $port]
+    }
+    # gates joined by a poly bar first, then each with its own contact
+    set moves [metal1_moves $layout $rules $context $net $ends $gate_columns $port 1]
+    if {![llength $moves] && [llength $gate_columns] > 1 && [dict get $options track_rows]} {
+        set moves [metal1_moves $layout $rules $context $net $ends $gate_columns $port 0]
+    }
+    return $moves
+}
+
+proc route::metal1_moves {layout rules context net ends gate_columns port use_bar} {
+    set options [dict get $context options]
     lassign [channel $layout] low high
 
     set bar {}
-    if {[llength $gate_columns] > 1} {
+    if {$use_bar && [llength $gate_columns] > 1} {
         set bar [poly_bar $layout $rules $context $net $gate_columns $low $high]
         if {[llength $bar]} {
             commit layout $net $bar
@@ -120,6 +139,9 @@ proc route::moves {layout rules context net ends gate_columns} {
         return {}
     }
     set rows [rows $rules $context $low $high [llength $gate_columns]]
+    if {[dict exists $options rows $net]} {
+        set rows [dict get $options rows $net]
+    }
 
     if {![llength $ends] && ![llength $extra_columns]} {
         return [gate_pins $layout $rules $context $net [lindex $gate_columns 0] $rows $bar]
@@ -191,6 +213,9 @@ proc route::rows {rules context low high gated} {
     set bottom [expr {$tracks ? $pitch : $low}]
     set top [expr {$tracks ? [dict get $frame height] - $pitch : $high}]
     set lattices [expr {$tracks ? [list $pitch [expr {$pitch / 2}]] : [list $step]}]
+    if {$tracks && [dict get $context options fine_rows]} {
+        lappend lattices [expr {$step * 2.5}]
+    }
     set rows {}
     foreach lattice $lattices {
         set found {}
@@ -218,7 +243,8 @@ proc route::gate_pins {layout rules context net gate_column rows bar} {
         foreach y $rows {
             set candidate [gate_contact $rules $x $half [expr {$x + $dx}] $y $pin]
             lappend candidate {*}[gate_reach $frame $rules $column $x $y]
-            if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
+            if {![clear $layout $net $candidate $context $rules]} continue
+            if {![apart $bar $candidate poly [rules::get $rules Gat_b]]} continue
             lappend moves [list [dict create bar $bar shapes $candidate] [lrange [lindex $candidate 2] 1 end]]
             if {[llength $moves] >= $choices} {
                 return $moves
@@ -296,13 +322,17 @@ proc route::trunks {layout rules context net ends rows columns gate_columns extr
     set pitch [dict get $frame m1_pitch]
     lassign [cmos::pin_size $rules] pin_narrow
     set pad [list [expr {$cut + 2 * [rules::get $rules M1_c]}] [expr {$cut + 2 * [rules::get $rules M1_c1]}]]
+    if {[dict get $options fine_rows]} {
+        # trunks packed closely take the contact's endcap cover along the trunk
+        set pad [lreverse $pad]
+    }
     set offsets {0.0}
     if {[llength $gate_columns]} {
         lassign [lindex $gate_columns 0] column gate_x
         set half [expr {[cmos::column_length $column] / 2}]
         set offsets [expr {[dict get $options track_rows] ? [steps $pitch [expr {2 * $step}]] : [steps [expr {2 * $pitch}] [dict get $frame grid]]}]
     }
-    set rise [expr {$port ? $pin_narrow / 2 : $strap}]
+    set rise [expr {$port && ![dict exists $context axis_pins $net] ? $pin_narrow / 2 : $strap}]
     set taken {}
     set core_x0 [expr {[tcl::mathfunc::min {*}$columns] - $strap}]
     set core_x1 [expr {[tcl::mathfunc::max {*}$columns] + $strap}]
@@ -336,9 +366,17 @@ proc route::trunks {layout rules context net ends rows columns gate_columns extr
                 set x1 [expr {[tcl::mathfunc::max {*}$xs] + $strap}]
                 set trunk [list metal1 $x0 [expr {$y - $rise}] $x1 [expr {$y + $rise}]]
                 lappend candidate $trunk
-                if {![clear $layout $net [lsearch -all -inline -not -index 0 $candidate pc] $context $rules]} continue
+                if {![clear $layout $net $candidate $context $rules]} continue
+                if {![apart $bar $candidate poly [rules::get $rules Gat_b]]} continue
                 lappend candidate {*}$straps
-                lappend moves [list [dict create bar $bar shapes $candidate] [expr {$port ? [lrange $trunk 1 end] : ""}]]
+                set pin [expr {$port ? [lrange $trunk 1 end] : ""}]
+                if {[dict exists $context axis_pins $net]} {
+                    set box [axis_pin $rules $context $net $y]
+                    if {![clear $layout $net [list $box] $context $rules]} continue
+                    lappend candidate $box
+                    set pin $box
+                }
+                lappend moves [list [dict create bar $bar shapes $candidate] $pin]
                 lappend taken $y
                 if {[llength $moves] >= $choices} {
                     return $moves
@@ -399,7 +437,7 @@ proc route::strap_sets {layout rules context net ends y} {
 # Keep-outs from the cell sides, so that abutted cells keep their spacing.
 proc route::inside {box width layer rules} {
     lassign $box x0 y0 x1 y1
-    set space [dict create metal1 M1_b metal2 Mn_b poly Gat_b]
+    set space [dict create metal1 M1_b metal2 Mn_b metal3 Mn_b poly Gat_b]
     set keep [expr {[rules::get $rules [dict get $space $layer]] / 2}]
     expr {$x0 >= $keep - 1e-6 && $x1 <= $width - $keep + 1e-6}
 }
@@ -413,14 +451,24 @@ proc route::clear {layout net shapes context rules} {
     foreach shape $shapes {
         lassign $shape layer x0 y0 x1 y1
         set box [list $x0 $y0 $x1 $y1]
-        if {$layer eq "via1"} continue
+        if {$layer in {via1 via2}} continue
+        if {$layer eq "pc"} {
+            # cuts keep Cnt.b from every other cut, whatever its net
+            foreach cut {ndc pdc pc} {
+                if {[llength [shapes::conflicts $layout $cut "" $box [rules::get $rules Cnt_b]]]} {return 0}
+            }
+            continue
+        }
         if {![inside $box $width $layer $rules]} {
             return 0
         }
         if {$layer eq "metal1"} {
             if {[llength [shapes::conflicts $layout metal1 $net $box $m1_space]]} {return 0}
-        } elseif {$layer eq "metal2"} {
-            if {[llength [shapes::conflicts $layout metal2 $net $box [rules::get $rules Mn_b]]]} {return 0}
+        } elseif {$layer in {metal2 metal3}} {
+            # rows that share a rail bring these layers together across it
+            set keep [expr {[rules::get $rules Mn_b] / 2}]
+            if {$y0 < $keep - 1e-6 || $y1 > [dict get $context frame height] - $keep + 1e-6} {return 0}
+            if {[llength [shapes::conflicts $layout $layer $net $box [rules::get $rules Mn_b]]]} {return 0}
         } else {
             if {[llength [shapes::conflicts $layout poly $net $box $poly_space]]} {return 0}
             foreach diff {ndiff pdiff} {
@@ -502,8 +550,9 @@ proc route::gate_contact {rules x half cx cy pin} {
 # Poly that carries a gate column on to row y, where its own poly stops
 # at the endcap of a lone N or P finger.
 proc route::gate_reach {frame rules column x y} {
-    set half [expr {[cmos::column_length $column] / 2}]
     set pad [expr {[rules::get $rules Cnt_a] / 2 + [rules::get $rules Cnt_d]}]
+    # a long gate reaches on no wider than its contact pad
+    set half [expr {min([cmos::column_length $column] / 2, $pad)}]
     set endcap [rules::get $rules Gat_c]
     set n [dict get $column n]
     set p [dict get $column p]
@@ -520,4 +569,189 @@ proc route::gate_reach {frame rules column x y} {
         }
     }
     return $shapes
+}
+
+# METAL3 ROWS
+# A net on a Metal3 row reaches it from every source and drain on a Metal2
+# strap, and from every gate through a contact whose pad carries a Via1.
+# PC and PC_b also get their Metal2 pin on the axis. Returns one move.
+proc route::metal3_moves {layout rules context net ends gate_columns y port} {
+    set moves {}
+    foreach {side order} {0 high 1 high -1 high 0 near 1 near -1 near} {
+        set move [metal3_move $layout $rules $context $net $ends $gate_columns $y $port $side $order]
+        if {[llength $move] && $move ni $moves} {
+            lappend moves $move
+        }
+    }
+    return $moves
+}
+
+# One move: gate contacts first tried straight over their gate or to SIDE
+# (1 right, -1 left), and at heights near the row or highest first.
+proc route::metal3_move {layout rules context net ends gate_columns y port side order} {
+    set frame [dict get $context frame]
+    set sink [sink $rules]
+    set shapes {}
+    set xs {}
+    # pads of this net keep their spacing from each other too, because
+    # two that nearly touch leave notches
+    set working $layout
+    foreach end $ends {
+        lassign $end name type x bottom top
+        set landing [expr {min(max($y, $bottom + $sink), $top - $sink)}]
+        set stack [stack $rules $x $landing $y [expr {[dict get $frame height] / 2}]]
+        if {![clear $layout $net $stack $context $rules]} {
+            set route::reason "no clear Metal2 strap from [string toupper $type]-diffusion at x = $x to y = $y"
+            return {}
+        }
+        lappend shapes {*}$stack
+        lappend xs $x
+    }
+
+    set pin ""
+    foreach entry $gate_columns {
+        lassign $entry column x
+        set found {}
+        set offsets [steps [expr {[dict get $frame m1_pitch] * 3 / 4}] [expr {2 * [dict get $frame grid]}]]
+        if {$side != 0} {
+            set offsets [lsort -real -decreasing [lmap dx $offsets {expr {$dx * $side >= 0 ? $dx * $side : [continue]}}]]
+            set offsets [lmap dx [lreverse $offsets] {expr {$dx * $side}}]
+        }
+        set heights [pad_rows $frame $rules $column $y [dict get $context options pad_floor]]
+        set reach [expr {min([cmos::column_length $column], [rules::get $rules Cnt_a] + 2 * [rules::get $rules Cnt_d]) / 2}]
+        if {$order eq "high"} {
+            set heights [lsort -real -decreasing $heights]
+        }
+        foreach dx $offsets {
+            set pad_x [expr {$x + $dx}]
+            foreach pad_y $heights {
+                set candidate [gate_contact $rules $x $reach $pad_x $pad_y [cmos::pin_size $rules]]
+                lappend candidate {*}[gate_reach $frame $rules $column $x $pad_y]
+                lappend candidate {*}[stack $rules $pad_x $pad_y $y [expr {[dict get $frame height] / 2}]]
+                if {[clear $working $net $candidate $context $rules]} {
+                    set found $candidate
+                    set found_x $pad_x
+                    break
+                }
+            }
+            if {[llength $found]} break
+        }
+        if {![llength $found]} {
+            set route::reason "no gate contact for the column at x = $x that reaches y = $y"
+            return {}
+        }
+        if {$port && $pin eq ""} {
+            set pin [lrange [lindex $found 2] 1 end]
+        }
+        lappend shapes {*}$found
+        lappend xs $found_x
+        route::commit working $net/pad $found
+    }
+
+    # the row itself, with the Via2 endcap past the outer vias and at least Mn.d
+    set half [expr {[rules::get $rules Mn_a] / 2}]
+    set reach [expr {[rules::get $rules Vn_a] / 2 + [rules::get $rules Vn_c1]}]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+    set least [template::ceil [expr {[rules::get $rules Mn_d] / [rules::get $rules Mn_a]}] [dict get $frame grid]]
+    if {$x1 - $x0 < $least} {
+        set grow [template::ceil [expr {($least - ($x1 - $x0)) / 2}] [dict get $frame grid]]
+        set x0 [expr {$x0 - $grow}]
+        set x1 [expr {$x1 + $grow}]
+    }
+    set row [list metal3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
+    if {![clear $layout $net [list $row] $context $rules]} {
+        set route::reason "Metal3 row at y = $y is not clear"
+        return {}
+    }
+    lappend shapes $row
+
+    if {[dict exists $context axis_pins $net]} {
+        set box [axis_pin $rules $context $net $y]
+        if {![clear $layout $net [list $box] $context $rules]} {
+            set route::reason "no clear Metal2 pin on the axis"
+            return {}
+        }
+        lappend shapes $box
+        set pin $box
+    }
+    return [list [dict create bar {} shapes $shapes] $pin]
+}
+
+# Via1 at (x, from), a Metal2 strap to (x, to) and a Via2 there. A strap
+# shorter than Mn.d allows grows past its Via1, or away from the nearer
+# edge where the two vias stack above MIDDLE or below it.
+proc route::stack {rules x from to {middle 0}} {
+    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
+    set cover [expr {([rules::get $rules Vn_a] + 2 * [rules::get $rules Vn_c1]) / 2}]
+    set shapes [via $rules $x $from y 1]
+    lappend shapes [list via2 [expr {$x - $half}] [expr {$to - $half}] [expr {$x + $half}] [expr {$to + $half}]]
+    set low [expr {min($from, $to) - $cover}]
+    set high [expr {max($from, $to) + $cover}]
+    set least [expr {[rules::get $rules Mn_d] / (2 * $half)}]
+    if {$high - $low < $least} {
+        # grown past the Via1 end, so the Via2 end keeps its place on its row
+        set grow [template::ceil [expr {$least - ($high - $low)}] 0.005]
+        if {$from < $to || ($from == $to && $to > $middle)} {
+            set low [expr {$low - $grow}]
+        } else {
+            set high [expr {$high + $grow}]
+        }
+    }
+    lappend shapes [list metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high]
+    return $shapes
+}
+
+# Heights for the gate contact of a column, on the search step: above the
+# N finger of a lone N column and above FLOOR, below the P finger of a lone
+# P column, between the two otherwise, nearest the Metal3 row first.
+proc route::pad_rows {frame rules column y {floor 0}} {
+    variable step
+    set grid [dict get $frame grid]
+    set cut [rules::get $rules Cnt_a]
+    set away [expr {[rules::get $rules Cnt_e] + $cut / 2}]
+    set pad [expr {[lindex [cmos::pin_size $rules] 1] / 2}]
+    set n [dict get $column n]
+    set p [dict get $column p]
+    set low [expr {[rules::get $rules M1_b] + [dict get $frame rail_half] + $pad}]
+    set high [expr {[dict get $frame height] - $low}]
+    if {$n ne ""} {
+        set low [expr {max($low, [lindex [cmos::row_span $frame n [dict get $n width]] 1] + $away)}]
+    }
+    if {$p ne ""} {
+        set high [expr {min($high, [lindex [cmos::row_span $frame p [dict get $p width]] 0] - $away)}]
+    }
+    if {[dict get $column p] eq ""} {
+        set low [expr {max($low, $floor)}]
+    }
+    set rows {}
+    for {set value [template::ceil $low $grid]} {$value <= $high + 1e-6} {set value [expr {$value + $step}]} {
+        lappend rows [list [expr {abs($value - $y)}] [template::floor $value $grid]]
+    }
+    lmap entry [lsort -real -index 0 $rows] {lindex $entry 1}
+}
+
+# The Metal2 pin of PC or PC_b on the axis, over its template span and on
+# to y, where its row or trunk is.
+proc route::axis_pin {rules context net y} {
+    lassign [dict get $context axis_pins $net] axis from to
+    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
+    set cover [expr {([rules::get $rules Vn_a] + 2 * [rules::get $rules Vn_c1]) / 2}]
+    list metal2 [expr {$axis - $half}] [expr {min($from, $y - $cover)}] [expr {$axis + $half}] [expr {max($to, $y + $cover)}]
+}
+
+# Shapes of one net on LAYER either overlap or keep SPACE, because two that
+# nearly touch leave a notch.
+proc route::apart {shapes others layer space} {
+    foreach shape $shapes {
+        if {[lindex $shape 0] ne $layer} continue
+        foreach other $others {
+            if {[lindex $other 0] ne $layer} continue
+            set gap [shapes::distance [lrange $shape 1 end] [lrange $other 1 end]]
+            if {$gap > 1e-6 && $gap < $space - 1e-6} {
+                return 0
+            }
+        }
+    }
+    return 1
 }

@@ -30,7 +30,10 @@ proc synthesise {build cell} {
             tap::draw $frame $rules $netlist
         }
         el_bbl_* {
-            bbl::draw $frame $rules $netlist
+            # a cell that the column search and router do not reach has a plan
+            set plan_path [file join $::root cells $cell.plan]
+            set plan [expr {[file exists $plan_path] ? [bbl::read_plan $plan_path] : {}}]
+            bbl::draw $frame $rules $netlist $plan
         }
         default {
             cmos::draw $frame $rules $netlist

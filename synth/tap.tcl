@@ -21,11 +21,27 @@ proc tap::draw {frame rules netlist} {
     set space [rules::get $rules Cnt_b]
     set enclosure [rules::get $rules Cnt_c]
 
+    # One cut on every site centre. The taps straddle the rails, so the tap
+    # of a flipped row shifted by whole sites lands its cuts on these, where
+    # cuts at any other pitch would merge into contact bars.
+    set site [dict get $frame site_width]
+    if {$site - $size < $space || $site / 2 - $size / 2 < $enclosure} {
+        return -code error "tap: a cut on every site centre breaks Cnt.b or Cnt.c"
+    }
+    set centres {}
+    for {set index 0} {$index < $sites} {incr index} {
+        lappend centres [expr {($index + 0.5) * $site}]
+    }
+
     # N-TAP
     paint::rect nsd 0 [expr {$height - $half}] $width [expr {$height + $half}]
-    paint::cuts nsc $enclosure [expr {$width - $enclosure}] $height $size $space
+    foreach x $centres {
+        paint::rect nsc [expr {$x - $size / 2}] [expr {$height - $size / 2}] [expr {$x + $size / 2}] [expr {$height + $size / 2}]
+    }
 
     # P-TAP
     paint::rect psd 0 [expr {-$half}] $width $half
-    paint::cuts psc $enclosure [expr {$width - $enclosure}] 0 $size $space
+    foreach x $centres {
+        paint::rect psc [expr {$x - $size / 2}] [expr {-$size / 2}] [expr {$x + $size / 2}] [expr {$size / 2}]
+    }
 }

@@ -49,6 +49,10 @@ namespace eval rules {
         V1_b
         V1_c
         V1_c1
+        Vn_a
+        Vn_b
+        Vn_c
+        Vn_c1
         LU_a
         LU_b
         M1_e

@@ -7,6 +7,16 @@ foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/shapes.tc
     source [file join $root $file]
 }
 set buffer [netlist::read [file join $root tests cases netlist el_bbl_buf_x1.spice]]
+set mux [netlist::read [file join $root tests cases netlist el_bbl_mux2_x1.spice]]
+set mux_plan [file join $root cells el_bbl_mux2_x1.plan]
+
+# A copy of the mux plan with one column replaced, in a temporary file.
+proc plan_with {index column} {
+    set plan [bbl::read_plan $::mux_plan]
+    dict set plan columns [lreplace [dict get $plan columns] $index $index {*}$column]
+    set path [makeFile $plan plan_case.plan]
+    return $path
+}
 
 proc finger_of {column type} {
     set finger [dict get $column $type]
@@ -70,5 +80,75 @@ test bbl-3.1 {the buffer's mirror pairs are its two port pairs} -body {
 test bbl-3.2 {a netlist with no mirror gives no pairs} -body {
     exec [info nameofexecutable] [file join $root tools pairs.tcl] [file join $root tests cases netlist el_inv_x1.spice]
 } -returnCodes error -match glob -result {*has no*}
+
+# PLANS
+test bbl-4.1 {the mux plan places every finger of the half and mirrors it} -body {
+    set order [bbl::columns $mux [bbl::read_plan $mux_plan]]
+    set image [dict get [mirror::find $mux] nets]
+    set count [llength $order]
+    set wrong {}
+    for {set index 0} {$index < $count / 2} {incr index} {
+        set left [lindex $order $index]
+        set right [lindex $order [expr {$count - 1 - $index}]]
+        if {[dict get $image [dict get $left gate]] ne [dict get $right gate]} {
+            lappend wrong $index
+        }
+    }
+    list $count $wrong
+} -result {32 {}}
+
+test bbl-4.2 {the space before a column stands after its image} -body {
+    set order [bbl::columns $mux [bbl::read_plan $mux_plan]]
+    lmap column $order {expr {[dict exists $column space] ? [dict get $column space] : [continue]}}
+} -result {0.5 0.3 0.3 0.5}
+
+test bbl-4.3 {a missing plan is refused with its path} -body {
+    bbl::read_plan [file join $root tests cases no_such.plan]
+} -returnCodes error -match glob -result {*no_such.plan does not exist}
+
+test bbl-4.4 {a plan with an unknown key is refused} -body {
+    bbl::read_plan [makeFile {columns {} metal4 {}} plan_key.plan]
+} -returnCodes error -match glob -result {*unknown key metal4*}
+
+test bbl-4.5 {a plan that leaves out a finger is refused with its name} -body {
+    bbl::columns $mux [bbl::read_plan [plan_with 0 {}]]
+} -returnCodes error -match glob -result {*leaves out XGATEN.0, XGATEP.0}
+
+test bbl-4.6 {a plan that places a finger twice is refused} -body {
+    bbl::columns $mux [bbl::read_plan [plan_with 1 {{HG XFOOTER.0 {VSS VF} - -}}]]
+} -returnCodes error -match glob -result {*names XFOOTER.0, which is no finger of the half or is placed twice}
+
+test bbl-4.7 {a plan that gives a finger another gate is refused} -body {
+    bbl::columns $mux [bbl::read_plan [plan_with 4 {{S_N XDOWN_S.0 {VF VF1} - -}}]]
+} -returnCodes error -match glob -result {*gives XDOWN_S.0 the gate S_N, not S}
+
+test bbl-4.8 {a plan that gives a finger other nets is refused} -body {
+    bbl::columns $mux [bbl::read_plan [plan_with 4 {{S XDOWN_S.0 {VF VF0} - -}}]]
+} -returnCodes error -match glob -result {*gives XDOWN_S.0 the nets VF VF0, not VF VF1}
+
+# VIA STACKS
+test bbl-5.1 {a stack shorter than Mn.d grows away from its Via2 end} -body {
+    set rules [rules::load]
+    set result {}
+    foreach {from to middle} {1.0 1.2 2.31 3.6 3.4 2.31 4.0 4.0 2.31} {
+        lassign [lindex [lsearch -inline -all -index 0 [route::stack $rules 1.0 $from $to $middle] metal2] end] layer x0 y0 x1 y1
+        lappend result [format "%.3f %.3f %.3f" [expr {($x1 - $x0) * ($y1 - $y0)}] $y0 $y1]
+    }
+    set result
+} -result {{0.144 0.625 1.345} {0.144 3.255 3.975} {0.144 3.425 4.145}}
+
+test bbl-5.2 {a long stack keeps the Via2 cover past its far end} -body {
+    set rules [rules::load]
+    lassign [lindex [lsearch -inline -all -index 0 [route::stack $rules 1.0 0.8 3.0] metal2] end] layer x0 y0 x1 y1
+    format "%.3f %.3f" $y0 $y1
+} -result {0.655 3.145}
+
+test bbl-5.3 {gate contacts of a lone N column stay above the floor} -body {
+    set rules [rules::load]
+    set frame [template::derive $rules]
+    set column [dict create gate S n [dict create width 0.8 length 0.13] p ""]
+    set rows [route::pad_rows $frame $rules $column 3.5 3.3]
+    list [expr {[tcl::mathfunc::min {*}$rows] >= 3.3}] [lindex $rows 0]
+} -result {1 3.5}
 
 cleanupTests

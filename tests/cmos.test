@@ -149,6 +149,6 @@ test draw-2.2 {a finger narrower than a contact gets a wider diffusion round it}
 
 test draw-2.3 {a layout option under an old or unknown name is refused} -body {
     cmos::layout $frame $rules [load_case el_inv_x1] [dict create odd 1]
-} -returnCodes error -result {cmos: unknown layout option odd (known: fingers, order, pins, odd_sites, cross_rails, metal2_straps, metal2_first, track_rows)}
+} -returnCodes error -result {cmos: unknown layout option odd (known: fingers, order, pins, odd_sites, cross_rails, metal2_straps, metal2_first, track_rows, metal3, pad_floor, fine_rows, rows, axis_pins)}
 
 cleanupTests

@@ -5,7 +5,7 @@
 .param mux_w_select_down=1.9u mux_w_data_down=0.8u
 .param mux_w_bridge=0.3u mux_l_bridge=1.0u
 .param mux_w_equaliser=2.0u
-.param mux_w_gatep=0.3u mux_l_gatep=0.4u mux_w_gaten=1.0u
+.param mux_w_gatep=1.0u mux_l_gatep=0.13u mux_w_gaten=1.0u
 .param mux_w_boostp=1.6u mux_w_boostn=1.0u
 .param mux_l_eval=0.13u
 
@@ -13,7 +13,7 @@
 .subckt el_bbl_mux2_x1 D0 D0_N D1 D1_N S S_N PC PC_b Y Y_N VDD VSS
 
 * HEADER AND FOOTER, AND THEIR GATE DRIVER
-XHEADER    VDD  HG   VE   VSS sg13_lv_nmos w={mux_w_header} l=0.13u ng=2
+XHEADER    VDD  HG   VE   VSS sg13_lv_nmos w={mux_w_header} l=0.13u ng=4
 XFOOTER    VF   HG   VSS  VSS sg13_lv_nmos w={mux_w_footer} l=0.13u ng=2
 XGATEP     HG   PC   PC_b VDD sg13_lv_pmos w={mux_w_gatep} l={mux_l_gatep} ng=2
 XGATEN     HG   PC   VSS  VSS sg13_lv_nmos w={mux_w_gaten} l=0.13u ng=2
@@ -39,6 +39,6 @@ XBRIDGE    Y    PC_b Y_N  VSS sg13_lv_nmos w={mux_w_bridge} l={mux_l_bridge} ng=
 XEQUALISER Y    PC   Y_N  VDD sg13_lv_pmos w={mux_w_equaliser} l=0.13u ng=2
 XBOOSTP    Y    Y_N  PC   VDD sg13_lv_pmos w={mux_w_boostp} l=0.13u ng=2
 XBOOSTP_N  Y_N  Y    PC   VDD sg13_lv_pmos w={mux_w_boostp} l=0.13u ng=2
-XBOOSTN    Y    Y_N  PC_b VSS sg13_lv_nmos w={mux_w_boostn} l=0.13u
-XBOOSTN_N  Y_N  Y    PC_b VSS sg13_lv_nmos w={mux_w_boostn} l=0.13u
+XBOOSTN    Y    Y_N  PC_b VSS sg13_lv_nmos w={mux_w_boostn} l=0.13u ng=2
+XBOOSTN_N  Y_N  Y    PC_b VSS sg13_lv_nmos w={mux_w_boostn} l=0.13u ng=2
 .ends

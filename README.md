@@ -26,14 +26,14 @@ benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/
 
 ## State
 
-el_tap, el_inv_x1 and el_bbl_buf_x1 are drawn so far. el_bbl_mux2_x1 has a schematic, a symbol and a functional Verilog model, and signoff holds its schematic to the pc_charge rows until it is drawn. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap, el_inv_x1, el_bbl_buf_x1 and el_bbl_mux2_x1 are drawn so far. el_bbl_mux2_x1 is drawn from a plan, cells/el_bbl_mux2_x1.plan, which gives its column order and its Metal3 rows (Synthesiser, section Planned cells), and its LEF blocks Metal3 over the cell. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
 |---|---|---|---|---|---|---|
 | el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass | open, no bench yet |
 | el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
 | el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
-| el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | not yet | none | verilog/el_bbl_mux2_x1.v, functional | open, no layout | open, no layout |
+| el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | generated from its plan | lef/el_bbl_mux2_x1.lef | verilog/el_bbl_mux2_x1.v, functional | pass | pass at tt and ss on the configured vectors |
 
 The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the BBL study), Design review (the review of the plan), CI budget and Probes for the second review. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 

@@ -155,7 +155,7 @@ Most of the remainder is still a change-or-repeat term in VDD and a term in PC_b
 | the same, 1 fF more on the reset gate net | ss | 0.51 | 0.48 | 0.99 | 1.62 | 233 |
 | the same, 1 fF more on HG | ss | 0.58 | 0.30 | 0.33 | 0.81 | 202 |
 
-We have not adopted it. It adds five devices and a second delayed net to a cell whose routing is already the hardest in the library, it draws about 45% more charge per cycle, because the reset dumps the old high output's charge into VSS, and 1 fF of wiring on either delayed net costs either the VDD spread or the evaluated difference at ss. The decision is made with the mux2 layout on its extracted netlist, as the architecture requires, and the four locked rows stand on signoff/pending with the figures above until then.
+We have not adopted it. It adds five devices and a second delayed net to a cell whose routing is already the hardest in the library, it draws about 45% more charge per cycle, because the reset dumps the old high output's charge into VSS, and 1 fF of wiring on either delayed net costs either the VDD spread or the evaluated difference at ss. The first drawn mux keeps the equaliser and the gate driver, and its extracted figures are in section Mux2 layout. The variant was not drawn.
 
 ## Offset with mismatch
 
@@ -203,6 +203,38 @@ benches/bbl_chain.sp is the ring above, written for signoff. It has a title line
 signoff/el_cells.toml holds the ring to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least 270 (section Offset with mismatch) and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
 
 signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). In `signoff run signoff/el_cells.toml` it gave no wrong bit in 80 runs, a smallest evaluated difference of 239.8 mV (tt, sample 17; 239.8 to 280.1 mV over both corners) and a smallest swing of 0.992 V (ss, sample 29). The eleven-device cell's own offset, measured with a 2.0 um equaliser added, gives a target of 1.3 times 160.6 mV, about 210 mV, which it meets. The row asks for the 270 mV of the fourteen-device design, so it stands on signoff/pending until that cell is drawn.
+
+### Mux in the ring
+
+benches/bbl_chain_mux.sp is the same ring with el_bbl_mux2_x1 as stage 2, a P stage. D0 takes the output of stage 1 and D1 the same rails crossed, so the two data inputs always differ and a mux that selects the wrong input inverts the bit. S and S_N come from the last stage of a second ring of ten el_bbl_buf_x1 stages without crossing, whose N stages are loaded with 1 1 0 0 0. The select is therefore driven by a real N-phase stage, and it repeats every five periods against the data ring's four, so in 24 periods the mux sees all 16 pairs of successive (S, D0) values. The .control block carries held[] for all 14 stages, with the select in the mux's expected value, and checks every stage at every boost top after the first two periods (308 checks). The deck prints the five figures of bbl_chain.sp under the same names, and mux_eval_diff_mV and mux_swing_V for the mux stage alone. It includes both study copies, and signoff drops them. signoff simulates the extracted mux, so the instance must keep the schematic's port order D0 D0_N D1 D1_N S S_N PC PC_b Y Y_N VDD VSS.
+
+We ran it on the study copies without mismatch, and with D0 and D1 swapped inside the mux. For the fault a temporary copy of the deck included a copy of the study mux in which the gates of the eight data devices were moved from D0 to D1 and back. Neither copy was kept, so those two rows name the deck they were made from.
+
+| corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | max_eval_level_V | mux_eval_diff_mV | mux_swing_V |
+|---|---|---|---|---|---|---|---|
+| tt | `benches/study/run.sh benches/bbl_chain_mux.sp tt` | 0 | 301.7 | 1.133 | 0.933 | 319.3 | 1.155 |
+| ss | `benches/study/run.sh benches/bbl_chain_mux.sp ss` | 0 | 281.6 | 1.005 | 0.852 | 281.6 | 1.033 |
+| ff, -40 C | `benches/study/run.sh benches/bbl_chain_mux.sp ff_cold` | 0 | 306.2 | 1.288 | 0.972 | 321.2 | 1.308 |
+| ff, 125 C | `benches/study/run.sh benches/bbl_chain_mux.sp ff_hot` | 0 | 353.4 | 1.248 | 0.941 | 353.4 | 1.276 |
+| tt, D0 and D1 swapped | a copy of bbl_chain_mux.sp, as for tt | 42 | -337.4 | -1.173 | 0.933 | -321.1 | -1.161 |
+| ss, D0 and D1 swapped | a copy of bbl_chain_mux.sp, as for ss | 42 | -375.7 | -1.048 | 0.852 | -335.4 | -1.037 |
+
+With the swap every mux bit is inverted and the ring carries the inverted data on, so a later stage counts as wrong only where the real sequence and the expected one differ (42 of 308). A copy of the deck that prints each stage (not committed) put the nominal minimum at tt on stage 3, the buffer that the mux drives.
+
+The mismatch runs below used a temporary copy of run.sh (not kept) with the sections mos_tt_mismatch and mos_ss_mismatch and a `.option seed=N` line, for seeds 1 to 40, and signoff's own run with its 40 samples. signoff simulates the extracted eleven-device buffer and the mux schematic. The sample of each worst value is in parentheses.
+
+| netlists | corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | mux_eval_diff_mV |
+|---|---|---|---|---|---|---|
+| study copies | tt | run.sh with mismatch, seeds 1 to 40 | 0 | 284.4 (5) | 1.124 (4) | 303.5 (12) |
+| study copies | ss | the same | 0 | 264.8 (34) | 0.991 (4) | 264.8 (34) |
+| drawn buffer, mux schematic | tt | `signoff run signoff/el_cells.toml --only spec -v`, before the mux was drawn | 0 | 223.2 (19) | 1.132 (21) | 328.6 (19) |
+| drawn buffer, mux schematic | ss | the same run | 0 | 245.9 (19) | 0.941 (25) | 307.8 (21) |
+
+signoff holds the ring to the rows chain_mux_wrong_bits, chain_mux_eval_diff and chain_mux_swing, with the limits and samples of the buffer's ring. Before the mux was drawn it simulated the schematic, which met wrong_bits and swing and missed the evaluated difference in 79 of 80 runs. The drawn mux is in section Mux2 layout.
+
+- In signoff the mux itself evaluates at least 328.6 mV at tt and 307.8 mV at ss. The lowest stage is the drawn eleven-device buffer that it drives (stage 3, checked for sample 19 at both corners with the per-stage copy), which is the buffer's own miss in chain_eval_diff, made worse behind the mux.
+- With the fourteen-device study copies the mux is the weak stage at ss, with a mean of 279.0 mV and a sigma of 5.3 mV, and 2 of 40 samples fall below 270 mV. Drawing the fourteen-device buffer will therefore not be enough for this row, and the mux needs margin of its own.
+- One run of the deck takes about 8 s on one thread.
 
 ## Standby
 
@@ -336,6 +368,70 @@ In both orders the first stage of the chain carries the source's data from its t
 
 The drawn cell and cells/el_bbl_buf_x1.sch are still the eleven-device buffer of commit d8a88e9, and every signoff figure of el_bbl_buf_x1 is for that cell. The synthesiser does not yet route the fourteen-device netlist. Its column search puts the boost pair on the axis, and that column leaves room for four Metal1 rows between its contact straps, while seven nets (Y, Y_N, PC, PC_b, HG, VE and VF) must cross the axis. A router that jogs trunks between rows on Metal2 and a placement that splits N and P columns got seven of nine nets routed and stopped at Y. That work is kept on the branch split-trunks, with its failing test, for the mux2 layout, which needs the same resources. Until then the study copy holds the design, and the extracted figures above come from the drawn cell with the new devices added by variant.tcl, without their wiring.
 
+## Mux2 layout
+
+el_bbl_mux2_x1 is drawn from its plan (Synthesiser, section Planned cells). LVS, DRC, abutment, LEF and the logic check at tt and ss pass. Drawing it changed three device widths, and its extracted netlist misses the data-independence rows by more than the schematic did.
+
+### Changes to the schematic
+
+- HEADER has four fingers (0.7 um) in place of two, so that the two header fingers of a half share VDD and the chain keeps the channel free above them.
+- BOOSTN and BOOSTN_N have two fingers each (0.5 um), so that each boost PMOS finger shares a column with an NMOS finger and no lone P column stands next to the axis.
+- GATEP is 1.0 um and 0.13 um long (two fingers), in place of 0.3 um and 0.4 um. With the old size the extracted mux wrote wrong bits in every ss run of the ring and pc_charge stopped at ss, because HG rose to only 0.19 to 0.34 V at the PC trough, against about 1.0 V needed. HG carries about 10 fF of wiring, three times its gate load, which is the sensitivity that review G1 predicted. We edited the two GATEP fingers in a copy of signoff's pc_charge run folder at ss and read HG at the PC trough of cycles 4 to 8:
+
+| GATEP finger, w and l | HG at the PC trough (V) | outputs |
+|---|---|---|
+| 0.15 um, 0.40 um (schematic before) | 0.19 to 0.34 | Y stays high whatever the data |
+| 0.15 um, 0.13 um | 0.59 to 0.72 | evaluates |
+| 0.3 um, 0.13 um | 0.79 to 0.89 | evaluates |
+| 0.5 um, 0.13 um (schematic now) | 1.01 to 1.05 | evaluates |
+
+The study copy benches/study/el_bbl_mux2_x1.sp carries the same three changes. The study's own figures for the mux (section History independence) were made before them and were not run again.
+
+### Wiring
+
+From `signoff extract signoff/el_cells.toml el_bbl_mux2_x1` on the drawn cell, wiring capacitance per net (fF):
+
+| PC_b | VE | Y_N | HG | Y | PC | S | VE1 | VF1 | S_N | VF | VE0 | VF0 | D0, D0_N, D1, D1_N |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 14.06 | 11.74 | 10.66 | 10.19 | 10.15 | 10.13 | 9.43 | 6.71 | 6.64 | 6.22 | 5.80 | 5.14 | 5.11 | 0.66 to 0.69 |
+
+The internal nodes carry 5 to 12 fF each, because each has a Metal3 row from its left contacts to their images on the right, up to 22 um long. Y and Y_N each couple about 3.5 fF to the PC trunk between them and 2.1 fF to each other. `make symmetry` gives 4.8% between Y and Y_N, 2.2% between D1 and D1_N and 0.6% between D0 and D0_N (limit 2%).
+
+### Data independence
+
+pc_charge in `signoff run signoff/el_cells.toml --only spec,logic -v` on 2026-12-20, on the extracted mux, every one of the 64 transitions:
+
+| corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
+|---|---|---|---|---|---|---|
+| tt | 3.20 | 6.73 | 8.47 | 14.58 | 21.52 | 0.149, 0.313, 0.394, 0.678 |
+| ss | | | | | | 0.312, 0.259, 0.226, 0.666 |
+
+The run kept only the ratios at ss. Against the schematic (0.068, 0.094, 0.120 and 0.157 at tt) every row is two to four times worse. To see where the spread comes from, we ran the tt deck of that run again, in copies of its run folder, with parts of the mux's extracted capacitance removed and once with GATEP set back. The post is `SIGNOFF_DIR=FOLDER tclsh benches/pc_charge_post.tcl el_bbl_mux2_x1`.
+
+| extracted mux at tt | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) |
+|---|---|---|---|---|
+| as extracted | 3.20 | 6.73 | 8.47 | 14.58 |
+| no wiring capacitance on VE, VE0, VE1, VF, VF0 and VF1 | 1.20 | 4.95 | 5.84 | 10.31 |
+| no capacitance from Y or Y_N to any net but each other | 2.40 | 6.63 | 5.69 | 10.94 |
+| no wiring capacitance at all | 1.00 | 1.69 | 3.42 | 3.82 |
+| no wiring capacitance, and GATEP back at 0.15 um by 0.40 um a finger | 0.97 | 1.58 | 1.94 | 2.45 |
+
+The wiring accounts for 10.8 of the 14.6 fC, and the internal nodes and the Y and Y_N imbalance each for about 4 fC of it. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. A layout that meets the rows needs short internal nodes, which means the evaluation networks next to the axis and the boost pairs, bridge and equaliser outside them, and Y and Y_N on rows with the same neighbours. The four rows stand on signoff/pending with the figures above.
+
+The spread check's sensitivity to a load on Y_N alone, measured on the schematic with a capacitor inside the cell under test, is 0.8 fC of PC spread per fF. The PC row crosses 0.1 at about 0.86 fF at tt and already fails at ss, and it rises by 0.02 at about 0.54 fF at tt and 0.56 fF at ss. A minimum Metal1 wire over field is about 0.085 fF per um (the kit's Magic extraction values), so 0.54 fF is about 6.5 um. The planted fault false_rail_load runs the Y_N trunk on to both cell sides, about 9.6 um more Metal1.
+
+### Ring with the drawn mux
+
+benches/bbl_chain_mux.sp in the same signoff run, 40 mismatch samples a corner:
+
+| row | worst of 80 runs | where | runs outside the limit |
+|---|---|---|---|
+| chain_mux_wrong_bits | 0 | every run | 0 |
+| chain_mux_eval_diff | 231.3 mV | tt, sample 39 | 73 |
+| chain_mux_swing | 0.677 V | ss, sample 24 | 40, every ss run |
+
+signoff prints the worst value of each row over both corners, so the figures of the other corner were not kept.
+
 ## How the widths were chosen
 
 The widths of the eleven devices were chosen before the equaliser and the gate driver were added, and the table below is from that cell. The new devices were sized in History independence and left the other widths as they were. Each row changes the eleven-device cell as shown. The ring gives the evaluated difference and swing, and cycle.cir the spreads (largest less smallest over the nine cycles).
@@ -363,8 +459,8 @@ Before the final runs we searched widths at random with the cell under test driv
 
 ## Open points
 
-- el_bbl_mux2_x1 misses the four locked rows on its schematic at ss (section History independence). Its circuit is decided with its layout, on the extracted netlist.
-- ss at -40 C is the weak corner of the gate driver (review G2), and GATEP's opening point depends on HG's wiring (review G1). Both are decided with the mux2.
+- el_bbl_mux2_x1 misses the four locked rows on its extracted netlist at tt and ss, by more than on its schematic (section Mux2 layout). The next layout must shorten the internal nodes and balance Y and Y_N. The reset-and-link variant of section History independence was not tried on the layout.
+- ss at -40 C is the weak corner of the gate driver (review G2). GATEP was widened for the mux's HG wiring (review G1), and the buffer's study copy keeps the old size.
 - The gate driver costs frequency margin: the ring fails at 0.8 GHz at ss, against 1.25 GHz for the eleven-device cell.
 - The boost path is ten times stronger than in the eleven-device cell. The spreads include it, but the mux2 has more devices on it.
 - The restart runs and the charge runs use perfectly matched cells. Mismatch was simulated for the offset and in signoff's ring only.

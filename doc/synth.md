@@ -65,22 +65,45 @@ The whole cell is routed at once as a two-layer channel, with the layout options
 Nets are routed in turn, each on the first of ten candidate rows that is clear, and a net with no clear row makes the nets before it try their next rows, up to 20,000 tries.
 
 Notes:
-- The Y and Y_N trunks lie on different rows with different neighbours. Their extracted capacitances differ by 7.2% (limit 2%), which stands as a listed miss in signoff/pending.
-- PC and PC_b are Metal1 pins on their trunks, not the Metal2 pins on the axis that the template describes.
+- The Y and Y_N trunks lie on different rows with different neighbours. Their extracted capacitances differ by 7.7% (limit 2%), which stands as a listed miss in signoff/pending.
+- PC and PC_b are Metal1 pins on their trunks, not the Metal2 pins on the axis that the template describes. With the axis pins the router stops at Y_N, 5 of 8 nets routed, so only planned cells have them.
 - The two-layer mode does not route the two-stage buffer in tests/cases/netlist, which the plain mode routes. This is listed in signoff/pending.
 - The column search grows fast with the number of fingers. On this machine the buffer's six half columns took 0.2 s, and a trial with nine (header and pull-ups split) took 120 s before the step bound was set.
 
+## Planned cells
+
+The column search and the channel router do not reach el_bbl_mux2_x1. Its half holds seventeen columns, and eleven nets cross the axis (Y, Y_N, HG, S, S_N and the six internal nodes VE, VE0, VE1, VF, VF0 and VF1), besides PC and PC_b. Between the N and P fingers the channel holds three Metal1 trunks. A cell with a file cells/NAME.plan is therefore drawn from it. The plan is data, read by bbl::read_plan, with these keys:
+
+| key | meaning |
+|---|---|
+| columns | the left half from the outer edge to the axis, each `{gate n-finger {left right} p-finger {left right} ?space?}` with `-` for no finger; space is added before the column in um, and after its image |
+| metal3 | a Metal3 row for each named net, in the order in which they are routed |
+| rows | candidate Metal1 rows for named nets |
+| pad_floor | the lowest gate contact of a lone N column on a Metal3 net |
+
+The synthesiser checks that the plan places every finger of the half once, with its own gate and nets, mirrors the half as for any BBL cell and routes it with these additions:
+
+- A net on a Metal3 row reaches it from every source and drain by a Via1, a Metal2 strap and a Via2. Each gate gets a contact whose pad carries the Via1, placed over the P band for a lone N column (pad_floor) and searched in small steps to either side. A Metal2 strap shorter than Mn.d grows past its Via1 end.
+- PC and PC_b are the template's Metal2 pins on the axis. PC_b's Metal3 row lies over its pin, and PC's trunk reaches its pin on Metal2 along the axis.
+- Metal2 and Metal3 keep Mn.b/2 from the top and bottom edges, for the flipped row beyond the rail.
+- Gate contacts of one net keep Gat.b and Cnt.b from each other, and a contact keeps Gat.b from its own net's poly bar, because shapes that nearly touch leave notches.
+
+The Metal3 rows are 0.41 um apart, from 0.25 to 4.37 um, so the cell has eleven, and el_bbl_mux2_x1 uses ten. The LEF therefore blocks Metal3 over the cell. The order of the plan keeps the straps of the internal nodes in the N band and the straps of the gate nets above the channel, because straps at contacts and gates 0.255 um apart may not overlap in height. Lone P columns (the equaliser) stand apart from lone N columns whose contacts sit in the P band, by the plan's space.
+
 ## Results
 
-Run of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19:
+Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el_bbl_mux2_x1 on 2026-12-20:
 
 | cell | sites | area | kit cell | kit area | synthesis |
 |---|---|---|---|---|---|
 | el_tap | 2 | 4.44 um2 | none | | 0.5 s |
 | el_inv_x1 | 3 | 6.65 um2 | sg13g2_inv_1 | 5.44 um2 | 2.2 s |
 | el_bbl_buf_x1 | 21 | 46.57 um2 | sg13g2_buf_1 | 7.26 um2 | 1.2 s |
+| el_bbl_mux2_x1 | 53 | 117.53 um2 | sg13g2_mux2_1 | 18.14 um2 | 41.3 s |
 
-el_bbl_buf_x1 holds fourteen transistors and takes the place of a latch and a buffer, so it cannot be compared with sg13g2_buf_1 alone. Its width comes from the study's 1.4 um header fingers and the 1.0 um bridge gate, which set the tallest and widest columns. Its symmetry figures (make symmetry, from the netlist of `signoff extract`) are 0.8% for A and A_N and 7.2% for Y and Y_N.
+el_bbl_mux2_x1 holds 22 transistors in 38 fingers and takes the place of a latch and a mux. Its width comes from the seventeen columns of each half, three diffusion breaks a half and the spaces that keep the equaliser apart. Its symmetry figures are 4.8% for Y and Y_N (10.15 and 10.66 fF), 2.2% for D1 and 0.6% for D0. Its synthesis time is one Magic run with EL_BUILD in a scratch folder, most of it in routing.
+
+el_bbl_buf_x1 holds eleven transistors and takes the place of a latch and a buffer, so it cannot be compared with sg13g2_buf_1 alone. Its width comes from the study's 1.4 um header fingers and the 1.0 um bridge gate, which set the tallest and widest columns. Its symmetry figures (make symmetry, from the netlist of `signoff extract`) were 0.8% for A and A_N and 7.2% for Y and Y_N, and after the router changes for the mux they are 1.0% and 7.7% (make symmetry on 2026-12-20).
 
 el_inv_x1 (W = 0.74 um N, 1.10 um P, L = 0.13 um) is three sites wide like sg13g2_inv_1. It is 22% larger because the frame is 4.62 um high rather than 3.78 um. A single contacted transistor needs 0.81 um of diffusion and 0.21 um of side keep-out, which two sites (0.96 um) do not hold. The area figures are signoff's (lvs check), the times are Magic's run per cell on this machine, eight cores, one Magic run at a time.
 

@@ -16,8 +16,8 @@ Every cell sits on el_site rows and shares one frame: rails on Metal1 at the top
 | P-diffusion | y from 3.04 to 4.14 um | NWell edge + NW.c; band top - pSD.i |
 | N-diffusion | y from 0.36 to 2.42 um, gates from 0.48 um | tap half height + pSD.c1 + pSD.d (gates: + pSD.j); NWell edge - NW.d |
 | diffusion at the cell side | at least 0.105 um inside | Act.b/2 |
-| PC pin | Metal2 on the axis track, y from 3.36 to 4.20 um | over the boost PMOS sources in the P band |
-| PC_b pin | Metal2 on the axis track, y from 0.42 to 1.26 um | over the boost NMOS sources in the N band |
+| PC pin | Metal2 on the axis track, y from 3.36 to 4.20 um | over the boost PMOS sources in the P band; drawn so in el_bbl_mux2_x1, while el_bbl_buf_x1 still has Metal1 pins |
+| PC_b pin | Metal2 on the axis track, y from 0.42 to 1.26 um | over the boost NMOS sources in the N band; as the PC pin |
 | true and false pins | Metal1, each pair on the two Metal2 tracks that mirror onto each other about the axis | see below |
 | taps | el_tap, two sites: N-tap under VDD and P-tap under VSS, 0.30 um high (Cnt.a + 2 Cnt.c), the whole cell wide | the P-tap's pSD must reach pSD.k (0.25 um2), which one site (0.19 um2) does not |
 | tap reach | 20 um | every diffusion within min(LU.a, LU.b) of both ties, so taps in a row are at most 40 um apart and OpenROAD's `tapcell -distance` is 20 |
@@ -26,7 +26,7 @@ The PDK gives pSD no paintable layer in Magic. Magic makes it round each P-diffu
 
 Every cell also draws the same NWell box. It reaches 0.24 um past the sides and 0.39 um over the top edge, which is what el_tap's N-tap needs (NW.e), so NWell of abutted cells and of flipped rows always merges.
 
-The well ties are drawn as substrate and well contacts (Magic's psd and nsd). Magic's ntap and ptap types would also write a buried layer and a substrate marker, which the kit's deck then checks as nBuLay (NBL.b).
+The well ties are drawn as substrate and well contacts (Magic's psd and nsd). Magic's ntap and ptap types would also write a buried layer and a substrate marker, which the kit's deck then checks as nBuLay (NBL.b). The tie cuts sit on the site centres, because the taps straddle the rails and the tap of a flipped row shifted by whole sites must land its cuts on the same places. Cuts centred in the cell at minimum pitch merged with them into contact bars (CntB.a1 and CntB.b) once the abutment check placed el_tap over el_tap one site apart.
 
 The NWell edge leaves the N band wider than the P band because a BBL cell has two PMOS devices against nine NMOS devices in the buffer. A single PMOS finger can be 1.10 um wide in the P band.
 
@@ -55,9 +55,19 @@ A cell of n Metal1 pitches has n - 1 inner tracks. Two of them are taken at the 
 | 4.62 um | 11 | 8 | buffers and mux2 |
 | 7.98 um | 19 | 16 | every cell |
 
-We chose 4.62 um. el_bbl_mux2_x1 is the central cell and the data-independence target, and at this height its eight crossings fill the free tracks exactly, with none to spare. A frame of 7.98 um for the one mux4 would more than double the area of every other cell.
+We chose 4.62 um. el_bbl_mux2_x1 is the central cell and the data-independence target, and at this height its eight crossings would fill the free tracks exactly, with none to spare. A frame of 7.98 um for the one mux4 would more than double the area of every other cell.
+
+### Crossings of the drawn mux2
+
+Drawing el_bbl_mux2_x1 showed that the count above is too low and that the free tracks are not free:
+
+- The gate driver of the history study adds HG, and the selects cross too, because no poly bar can join two S gates across the columns between them. With Y, Y_N, VE, VE0, VE1, VF, VF0 and VF1 the mux2 has eleven crossings besides PC and PC_b.
+- A track over the N or P fingers is free only where no source or drain contact lies under it. A trunk across the whole cell can use only the channel between the fingers, which holds three Metal1 trunks beside the gate contacts on them.
+- With the ten-column search lifted, the two-layer router on a planned order stopped at 5 of 17 nets at this height, at 7 of 17 at 13 pitches (5.46 um) and did not finish at 15 pitches within the time we gave it (Synthesiser, section Planned cells).
+
+The drawn mux2 therefore keeps the height and routes its crossings on Metal3. The channel carries Y, PC and Y_N on Metal1, and Metal3 rows 0.41 um apart carry the six internal nodes, HG, S, S_N and PC_b. A cell 4.62 um high has room for eleven such rows, and the mux2 uses ten. The cost is Metal3 blocked over the cell and the wiring capacitance of the rows on the internal nodes, which Sizing of el_bbl_buf_x1, section Mux2 layout, measures.
 
 Notes:
-- el_bbl_mux4_x1 does not fit. It stays on the pending list until its frame is decided when it is drawn (Metal3 crossings over the cell or a double-height cell are the options we see).
+- el_bbl_mux4_x1 does not fit on Metal1. It stays on the pending list until its frame is decided when it is drawn. The mux2's Metal3 rows are one option, and a double-height cell is the other we see.
 - Output isolation devices, which the second review proposes against the boost-phase path (doc/design_review.rst), add YE and YE_N to every BBL cell's crossings. The mux2 would then need ten, and the height would rise to 13 pitches (5.46 um). The sizing study decides on them. Because every layout is generated, a height change is one number in tech/template.tcl.
 - A mirrored pair of pins cannot sit on adjacent tracks, because the axis track lies between any two tracks that mirror onto each other. The innermost pair sits one track either side of the axis, 0.96 um apart.
