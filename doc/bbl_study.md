@@ -399,14 +399,14 @@ The internal nodes carry 5 to 12 fF each, because each has a Metal3 row from its
 
 ### Data independence
 
-pc_charge in `signoff run signoff/el_cells.toml --only spec,logic -v` on 2026-12-20, on the extracted mux, every one of the 64 transitions:
+pc_charge in `signoff run signoff/el_cells.toml --only spec,logic -v` on 2026-12-20, on the extracted mux, every one of the 64 transitions, with mean charges per cycle of 104.1 fC at tt and 85.3 fC at ss from the three supplies together:
 
 | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
 |---|---|---|---|---|---|---|
 | tt | 3.20 | 6.73 | 8.47 | 14.58 | 21.52 | 0.149, 0.313, 0.394, 0.678 |
-| ss | | | | | | 0.312, 0.259, 0.226, 0.666 |
+| ss | 6.01 | 4.99 | 4.34 | 12.83 | 19.25 | 0.312, 0.259, 0.226, 0.666 |
 
-The run kept only the ratios at ss. Against the schematic (0.068, 0.094, 0.120 and 0.157 at tt) every row is two to four times worse. To see where the spread comes from, we ran the tt deck of that run again, in copies of its run folder, with parts of the mux's extracted capacitance removed and once with GATEP set back. The post is `SIGNOFF_DIR=FOLDER tclsh benches/pc_charge_post.tcl el_bbl_mux2_x1`.
+The ss figures are from the full `signoff run signoff/el_cells.toml` of the same day, which gave the same ratios. Against the schematic (0.068, 0.094, 0.120 and 0.157 at tt) every row is two to four times worse. To see where the spread comes from, we ran the tt deck of that run again, in copies of its run folder, with parts of the mux's extracted capacitance removed and once with GATEP set back. The post is `SIGNOFF_DIR=FOLDER tclsh benches/pc_charge_post.tcl el_bbl_mux2_x1`.
 
 | extracted mux at tt | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) |
 |---|---|---|---|---|
@@ -416,9 +416,21 @@ The run kept only the ratios at ss. Against the schematic (0.068, 0.094, 0.120 a
 | no wiring capacitance at all | 1.00 | 1.69 | 3.42 | 3.82 |
 | no wiring capacitance, and GATEP back at 0.15 um by 0.40 um a finger | 0.97 | 1.58 | 1.94 | 2.45 |
 
-The wiring accounts for 10.8 of the 14.6 fC, and the internal nodes and the Y and Y_N imbalance each for about 4 fC of it. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. A layout that meets the rows needs short internal nodes, which means the evaluation networks next to the axis and the boost pairs, bridge and equaliser outside them, and Y and Y_N on rows with the same neighbours. The four rows stand on signoff/pending with the figures above.
+The wiring accounts for 10.8 of the 14.6 fC, and the internal nodes and the Y and Y_N imbalance each for about 4 fC of it. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. We tried one other plan, with the equaliser, bridge, gate driver and headers at the outer edge and the evaluation networks next to the boost pairs on the axis. It routed at the same 53 sites, with two Metal2 notches still to clear, and cut the wiring of the internal nodes by 18 to 42% (VE 11.74 to 9.61 fF, VF0 5.11 to 2.97 fF), but Y and Y_N grew to 12.19 and 12.75 fF. The tt sum spread went from 14.58 to 14.25 fC and the VDD spread from 8.47 to 8.84 fC, so we kept the first plan. Shortening the nodes alone is not enough, and the next layout must also keep Y and Y_N short and alike and find the share of HG and the selects. The four rows stand on signoff/pending with the figures above.
 
-The spread check's sensitivity to a load on Y_N alone, measured on the schematic with a capacitor inside the cell under test, is 0.8 fC of PC spread per fF. The PC row crosses 0.1 at about 0.86 fF at tt and already fails at ss, and it rises by 0.02 at about 0.54 fF at tt and 0.56 fF at ss. A minimum Metal1 wire over field is about 0.085 fF per um (the kit's Magic extraction values), so 0.54 fF is about 6.5 um. The planted fault false_rail_load runs the Y_N trunk on to both cell sides, about 9.6 um more Metal1.
+The spread check's sensitivity to a load on Y_N alone, measured on the schematic with a capacitor inside the cell under test, is 0.8 fC of PC spread per fF. The PC row crosses 0.1 at about 0.86 fF at tt and already fails at ss, and it rises by 0.02 at about 0.54 fF at tt and 0.56 fF at ss. A minimum Metal1 wire over field is about 0.085 fF per um (the kit's Magic extraction values), so 0.54 fF is about 6.5 um. The planted fault false_rail_load runs the Y_N trunk on to both cell sides, about 9.6 um more Metal1, which raises Y_N's extracted wiring from 10.66 to 12.91 fF (`signoff extract` in a patched copy), because the extension also couples to its neighbours.
+
+### Planted faults
+
+signoff runs the four faults of the mux in every full run (tests/faults). On 2026-12-20 lvs caught d0_d1_swapped and s_sn_exchanged (the internal nodes VE0, VE1, VF0 and VF1 wired differently), and logic caught d0_d1_swapped in its second entry (5 of 9 steps differ at tt). The two charge faults cannot be counted while their rows fail on the intact cell, so we ran the tt deck of pc_charge in copies of signoff's run folder with the faulted cell's extracted netlist in place of the mux:
+
+| extracted mux at tt | PC ratio | PC_b ratio | VDD ratio | sum ratio |
+|---|---|---|---|---|
+| intact | 0.149 | 0.313 | 0.394 | 0.678 |
+| false_rail_load (Y_N trunk to both cell sides) | 0.198 | 0.360 | 0.412 | 0.799 |
+| bridge_removed (bridge taken from the schematic and the plan) | 0.274 | 0.290 | 0.433 | 0.828 |
+
+Both faults raise the PC and sum rows well past the 0.02 that the sensitivity run calls a catch. Without the bridge the PC_b row falls on the extracted cell, unlike on the schematic, where it rose from 0.094 to 0.160 as review E2 expected. The bridge_removed entry names the PC_b row as the issue asked, so it would miss the fault even on a cell that met the row, and its pending row says so.
 
 ### Ring with the drawn mux
 
