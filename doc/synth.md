@@ -86,9 +86,10 @@ The synthesiser checks that the plan places every finger of the half once, with 
 - A net on a Metal3 row reaches it from every source and drain by a Via1, a Metal2 strap and a Via2. Each gate gets a contact whose pad carries the Via1, placed over the P band for a lone N column (pad_floor) and searched in small steps to either side. A Metal2 strap shorter than Mn.d grows past its Via1 end.
 - PC and PC_b are the template's Metal2 pins on the axis. PC_b's Metal3 row lies over its pin, and PC's trunk reaches its pin on Metal2 along the axis.
 - Metal2 and Metal3 keep Mn.b/2 from the top and bottom edges, for the flipped row beyond the rail.
-- Gate contacts of one net keep Gat.b and Cnt.b from each other, and a contact keeps Gat.b from its own net's poly bar, because shapes that nearly touch leave notches.
+- Gate contacts of one net keep Gat.b and Cnt.b from each other, and a contact keeps Gat.b from its own net's poly bar, because shapes that nearly touch leave notches. Where a poly bar leaves no clear trunk, each gate gets its own contact on the trunk instead.
+- Trunks may lie on a 0.05 um step besides the tracks and half tracks, and a contact on a trunk takes its Metal1 endcap along the trunk, so three trunks fit between the fingers.
 
-The Metal3 rows are 0.41 um apart, from 0.25 to 4.37 um, so the cell has eleven, and el_bbl_mux2_x1 uses ten. The LEF therefore blocks Metal3 over the cell. The order of the plan keeps the straps of the internal nodes in the N band and the straps of the gate nets above the channel, because straps at contacts and gates 0.255 um apart may not overlap in height. Lone P columns (the equaliser) stand apart from lone N columns whose contacts sit in the P band, by the plan's space.
+The plan's Metal3 rows are 0.41 um apart (Mn.a + Mn.b), from 0.25 to 4.37 um, which gives eleven, and el_bbl_mux2_x1 uses ten. The LEF therefore blocks Metal3 over the cell. The order of the plan keeps the straps of the internal nodes in the N band and the straps of the gate nets above the channel, because straps at contacts and gates 0.255 um apart may not overlap in height. A lone P column (the equaliser) stands apart, by the plan's space, from lone N columns whose gate contacts sit in the P band.
 
 ## Results
 
