@@ -384,6 +384,13 @@ proc cmos::layout {frame rules netlist {options {}}} {
         dict set context axis_pins $net [list [expr {$width / 2}] {*}$span]
     }
     set jobs [route::jobs $netlist $fingers $order $xs $terminals]
+    foreach key {metal3 rows} {
+        foreach net [dict keys [dict get $options $key]] {
+            if {[lsearch -index 0 -exact $jobs $net] < 0} {
+                return -code error "cmos: $key names $net, which is no signal net of [dict get $netlist cell]"
+            }
+        }
+    }
     set first {}
     foreach net [dict keys [dict get $options metal3]] {
         lappend first {*}[lsearch -all -inline -index 0 -exact $jobs $net]

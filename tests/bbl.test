@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/shapes.tcl synth/cmos.tcl
+foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/shapes.tcl synth/paint.tcl synth/cmos.tcl
               synth/route.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
@@ -125,6 +125,14 @@ test bbl-4.7 {a plan that gives a finger another gate is refused} -body {
 test bbl-4.8 {a plan that gives a finger other nets is refused} -body {
     bbl::columns $mux [bbl::read_plan [plan_with 4 {{S XDOWN_S.0 {VF VF0} - -}}]]
 } -returnCodes error -match glob -result {*gives XDOWN_S.0 the nets VF VF0, not VF VF1}
+
+test bbl-4.9 {a plan whose Metal3 rows name a net the cell lacks is refused} -body {
+    set rules [rules::load]
+    set frame [template::derive $rules]
+    set plan [bbl::read_plan $mux_plan]
+    dict set plan metal3 [dict merge [dict get $plan metal3] {VF2 3.135}]
+    bbl::layout $frame $rules $mux $plan
+} -returnCodes error -match glob -result {*metal3 names VF2, which is no signal net of el_bbl_mux2_x1}
 
 # VIA STACKS
 test bbl-5.1 {a stack shorter than Mn.d grows away from its Via2 end} -body {

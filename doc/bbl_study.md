@@ -413,10 +413,13 @@ The ss figures are from the full `signoff run signoff/el_cells.toml` of the same
 | as extracted | 3.20 | 6.73 | 8.47 | 14.58 |
 | no wiring capacitance on VE, VE0, VE1, VF, VF0 and VF1 | 1.20 | 4.95 | 5.84 | 10.31 |
 | no capacitance from Y or Y_N to any net but each other | 2.40 | 6.63 | 5.69 | 10.94 |
+| no capacitance on HG | 3.15 | 3.55 | 8.58 | 11.76 |
+| no capacitance on S or S_N | 2.76 | 3.52 | 8.75 | 11.71 |
+| no capacitance on PC or PC_b | 1.87 | 5.13 | 5.49 | 9.36 |
 | no wiring capacitance at all | 1.00 | 1.69 | 3.42 | 3.82 |
 | no wiring capacitance, and GATEP back at 0.15 um by 0.40 um a finger | 0.97 | 1.58 | 1.94 | 2.45 |
 
-The wiring accounts for 10.8 of the 14.6 fC, and the internal nodes and the Y and Y_N imbalance each for about 4 fC of it. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. We tried one other plan, with the equaliser, bridge, gate driver and headers at the outer edge and the evaluation networks next to the boost pairs on the axis. It routed at the same 53 sites, with two Metal2 notches still to clear, and cut the wiring of the internal nodes by 18 to 42% (VE 11.74 to 9.61 fF, VF0 5.11 to 2.97 fF), but Y and Y_N grew to 12.19 and 12.75 fF. The tt sum spread went from 14.58 to 14.25 fC and the VDD spread from 8.47 to 8.84 fC, so we kept the first plan. Shortening the nodes alone is not enough, and the next layout must also keep Y and Y_N short and alike and find the share of HG and the selects. The four rows stand on signoff/pending with the figures above.
+The wiring accounts for 10.8 of the 14.6 fC. No one net carries it: the internal nodes, the outputs, HG, the selects and the clocks each take 3 to 5 fC off the sum when their capacitance is removed, HG and the selects mostly from the PC_b spread and the clocks mostly from the VDD spread. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. We tried one other plan, with the equaliser, bridge, gate driver and headers at the outer edge and the evaluation networks next to the boost pairs on the axis. It routed at the same 53 sites, with two Metal2 notches still to clear, and cut the wiring of the internal nodes by 18 to 42% (VE 11.74 to 9.61 fF, VF0 5.11 to 2.97 fF), but Y and Y_N grew to 12.19 and 12.75 fF. The tt sum spread went from 14.58 to 14.25 fC and the VDD spread from 8.47 to 8.84 fC, so we kept the first plan. Shortening the nodes alone is not enough, and the next layout must cut the coupling of every net above, which points at a smaller cell with shorter rows rather than at one net. The four rows stand on signoff/pending with the figures above.
 
 The spread check's sensitivity to a load on Y_N alone, measured on the schematic with a capacitor inside the cell under test, is 0.8 fC of PC spread per fF. The PC row crosses 0.1 at about 0.86 fF at tt and already fails at ss, and it rises by 0.02 at about 0.54 fF at tt and 0.56 fF at ss. A minimum Metal1 wire over field is about 0.085 fF per um (the kit's Magic extraction values), so 0.54 fF is about 6.5 um. The planted fault false_rail_load runs the Y_N trunk on to both cell sides, about 9.6 um more Metal1, which raises Y_N's extracted wiring from 10.66 to 12.91 fF (`signoff extract` in a patched copy), because the extension also couples to its neighbours.
 
