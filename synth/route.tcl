@@ -16,7 +16,6 @@ proc route::run {layoutVar rules context jobs} {
     variable reason ""
     variable why ""
     if {![next layout $rules $context $jobs 0]} {
-        variable why
         set detail [expr {$why eq "" ? "" : ", $why"}]
         return -code error "route: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)$detail"
     }

@@ -134,6 +134,14 @@ test bbl-4.9 {a plan whose Metal3 rows name a net the cell lacks is refused} -bo
     bbl::layout $frame $rules $mux $plan
 } -returnCodes error -match glob -result {*metal3 names VF2, which is no signal net of el_bbl_mux2_x1}
 
+test bbl-4.10 {a Metal3 row too near the cell edge stops the synthesis with its reason} -body {
+    set rules [rules::load]
+    set frame [template::derive $rules]
+    set plan [bbl::read_plan $mux_plan]
+    dict set plan metal3 [dict merge {VF 0.05} [dict get $plan metal3]]
+    bbl::layout $frame $rules $mux $plan
+} -returnCodes error -match glob -result {route: no routing found after 0 tries, at best stuck at VF (0 of 17 nets routed), no clear Metal2 strap from N-diffusion at x = * to y = 0.05}
+
 # VIA STACKS
 test bbl-5.1 {a stack shorter than Mn.d grows away from its Via2 end} -body {
     set rules [rules::load]

@@ -376,7 +376,7 @@ el_bbl_mux2_x1 is drawn from its plan (Synthesiser, section Planned cells). LVS,
 
 - HEADER has four fingers (0.7 um) in place of two, so that the two header fingers of a half share VDD and the chain keeps the channel free above them.
 - BOOSTN and BOOSTN_N have two fingers each (0.5 um), so that each boost PMOS finger shares a column with an NMOS finger and no lone P column stands next to the axis.
-- GATEP is 1.0 um and 0.13 um long (two fingers), in place of 0.3 um and 0.4 um. With the old size the extracted mux wrote wrong bits in every ss run of the ring and pc_charge stopped at ss, because HG rose to only 0.19 to 0.34 V at the PC trough, against about 1.0 V needed. HG carries about 10 fF of wiring, three times its gate load, which is the sensitivity that review G1 predicted. We edited the two GATEP fingers in a copy of signoff's pc_charge run folder at ss and read HG at the PC trough of cycles 4 to 8:
+- GATEP is 1.0 um and 0.13 um long (two fingers), in place of 0.3 um and 0.4 um. With the old size the extracted mux wrote wrong bits in every ss run of the ring and pc_charge stopped at ss, because HG rose to only 0.19 to 0.34 V at the PC trough, against about 1.0 V needed. HG carries about 10 fF of wiring, more than twice the gate load of the headers and footers (3.9 um of gate, about 4 fF), which is the sensitivity that review G1 predicted. We edited the two GATEP fingers in a copy of signoff's pc_charge run folder at ss and read HG at the PC trough of cycles 4 to 8:
 
 | GATEP finger, w and l | HG at the PC trough (V) | outputs |
 |---|---|---|
