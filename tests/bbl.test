@@ -138,7 +138,7 @@ test bbl-4.10 {a Metal3 row too near the cell edge stops the synthesis with its 
     set rules [rules::load]
     set frame [template::derive $rules]
     set plan [bbl::read_plan $mux_plan]
-    dict set plan metal3 [dict merge {VF 0.05} [dict get $plan metal3]]
+    dict set plan metal3 [dict merge {VF 0.05} [dict remove [dict get $plan metal3] VF]]
     bbl::layout $frame $rules $mux $plan
 } -returnCodes error -match glob -result {route: no routing found after 0 tries, at best stuck at VF (0 of 17 nets routed), no clear Metal2 strap from N-diffusion at x = * to y = 0.05}
 
