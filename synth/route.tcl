@@ -613,8 +613,7 @@ proc route::metal3_move {layout rules context net ends gate_columns y port side 
         set found {}
         set offsets [steps [expr {[dict get $frame m1_pitch] * 3 / 4}] [expr {2 * [dict get $frame grid]}]]
         if {$side != 0} {
-            set offsets [lsort -real -decreasing [lmap dx $offsets {expr {$dx * $side >= 0 ? $dx * $side : [continue]}}]]
-            set offsets [lmap dx [lreverse $offsets] {expr {$dx * $side}}]
+            set offsets [lmap dx $offsets {expr {$dx * $side >= 0 ? $dx : [continue]}}]
         }
         set heights [pad_rows $frame $rules $column $y [dict get $context options pad_floor]]
         set reach [expr {min([cmos::column_length $column], [rules::get $rules Cnt_a] + 2 * [rules::get $rules Cnt_d]) / 2}]
