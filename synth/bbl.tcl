@@ -174,11 +174,9 @@ proc bbl::layout {frame rules netlist {plan {}}} {
     # A planned cell has PC and PC_b as the template's Metal2 pins on the
     # axis. The buffer's search does not route with them yet.
     if {[llength $plan]} {
-        dict set options axis_pins [dict create PC [dict get $frame pc_span] PC_b [dict get $frame pcb_span]]
-        dict set options metal3 [expr {[dict exists $plan metal3] ? [dict get $plan metal3] : {}}]
-        dict set options rows [expr {[dict exists $plan rows] ? [dict get $plan rows] : {}}]
-        dict set options pad_floor [expr {[dict exists $plan pad_floor] ? [dict get $plan pad_floor] : 0}]
-        dict set options fine_rows 1
+        set routing [dict merge {metal3 {} rows {} pad_floor 0} [dict remove $plan columns]]
+        set options [dict merge $options $routing [dict create fine_rows 1 \
+            axis_pins [dict create PC [dict get $frame pc_span] PC_b [dict get $frame pcb_span]]]]
     }
     set built [cmos::layout $frame $rules $netlist $options]
     if {[dict get $built sites] % 2 == 0} {

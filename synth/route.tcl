@@ -573,7 +573,8 @@ proc route::gate_reach {frame rules column x y} {
 # METAL3 ROWS
 # A net on a Metal3 row reaches it from every source and drain on a Metal2
 # strap, and from every gate through a contact whose pad carries a Via1.
-# PC and PC_b also get their Metal2 pin on the axis. Returns one move.
+# PC and PC_b also get their Metal2 pin on the axis. Returns the distinct
+# moves of six ways to place the gate contacts.
 proc route::metal3_moves {layout rules context net ends gate_columns y port} {
     set moves {}
     foreach {side order} {0 high 1 high -1 high 0 near 1 near -1 near} {
@@ -648,9 +649,9 @@ proc route::metal3_move {layout rules context net ends gate_columns y port side 
 
     # the row itself, with the Via2 endcap past the outer vias and at least Mn.d
     set half [expr {[rules::get $rules Mn_a] / 2}]
-    set reach [expr {[rules::get $rules Vn_a] / 2 + [rules::get $rules Vn_c1]}]
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+    set endcap [expr {[rules::get $rules Vn_a] / 2 + [rules::get $rules Vn_c1]}]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $endcap}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $endcap}]
     set least [template::ceil [expr {[rules::get $rules Mn_d] / [rules::get $rules Mn_a]}] [dict get $frame grid]]
     if {$x1 - $x0 < $least} {
         set grow [template::ceil [expr {($least - ($x1 - $x0)) / 2}] [dict get $frame grid]]
@@ -718,8 +719,7 @@ proc route::pad_rows {frame rules column y {floor 0}} {
     }
     if {$p ne ""} {
         set high [expr {min($high, [lindex [cmos::row_span $frame p [dict get $p width]] 0] - $away)}]
-    }
-    if {[dict get $column p] eq ""} {
+    } else {
         set low [expr {max($low, $floor)}]
     }
     set rows {}
