@@ -6,8 +6,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := el_tap el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1
-LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1
+CELLS := el_tap el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1 el_cvt_tbuf_x1
+LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1 el_cvt_tbuf_x1
 DUAL_RAIL_CELLS := el_bbl_buf_x1 el_bbl_mux2_x1
 # Cells with a schematic and no layout yet
 SCHEMATIC_CELLS :=

@@ -49,7 +49,7 @@ First review
      - A converter that samples while PC is high and closes on the falling PC meets inputs that follow PC down, so its hold margin is zero at every corner.
      - serious
      - The converter resolves on the difference of A and A_N while they are boosted and holds while both are low. It never closes on the falling PC.
-     - bbl_chain at tt, ss and ff, and logic and arcs of el_cvt_tbuf_x1; not built yet (brief:proof:bbl_chain, brief:cell:el_cvt_tbuf_x1).
+     - el_cvt_tbuf_x1 has no clock. Sense inverters whose NMOS source is the other rail fire only on a split of well over a threshold, and a latch holds while the pair is low or evaluating. benches/bbl_chain.sp reads the ring's last stage with it and checks Z from the driver's falling PC to its next rising one: no wrong Z in the nominal runs and seeds 1 to 20 at tt, ss and ff at both temperatures, where a trip-point latch failed at ff (Converter study, section Comparison with trip points). signoff rows chain_z_wrong_bits, chain_z_hold_margin and chain_z_setup_margin hold the extracted cell at tt and ss with 40 mismatch samples, and logic checks it at tt and ss. Its Liberty arcs come with the characterisation issue (el_cells:arcs).
    * - R8
      - Liberty as planned has no setup and hold of the data pins against PC and no converter data arcs, and signoff's liberty check fails a cell with a missing constraint.
      - serious
@@ -99,7 +99,7 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - After standby, the clock that rises first boosts gates that never evaluated, so they latch a value set by mismatch. It passes down the pipeline and the converter stores it as valid, so Z changes at random.
      - serious
      - The restart sequence, the number of cycles to discard for a pipeline depth and the cycle from which converter data is valid must be stated in the datasheet. The converter must keep its held value until valid data arrives. We expect, without having simulated it, that raising PC_b first does not cure it alone, because a gate whose driver has not boosted yet still sees both input rails low.
-     - benches/study/restart.cir in the sized ring: with an ideal source in front, every stage carries input-defined data within 3 periods of a restart with either clock first, and the ring keeps its pattern through 1 us of standby at ss (Sizing of el_bbl_buf_x1, section Restart from standby). The datasheet sequence and the converter's hold are not written yet (brief:proof:restart). Probe of an untuned buffer at tt: restarted with PC first and A = A_N = 0, a symmetric cell stays at 0.585 V on both outputs, 1 fF on one output or a 2% wider boost PMOS decides the value, and a 1 mV input offset does not.
+     - benches/study/restart.cir in the sized ring: with an ideal source in front, every stage carries input-defined data within 3 periods of a restart with either clock first, and the ring keeps its pattern through 1 us of standby at ss (Sizing of el_bbl_buf_x1, section Restart from standby). The converter's datasheet states that Z is undefined for n - 1 periods after the first clock restarts behind n stages and holds through standby, and benches/bbl_restart.sp checks it for four stages with either clock first (Converter study, section Restart; signoff row restart_z_wrong_bits at tt and ss with 10 mismatch samples). Probe of an untuned buffer at tt: restarted with PC first and A = A_N = 0, a symmetric cell stays at 0.585 V on both outputs, 1 fF on one output or a 2% wider boost PMOS decides the value, and a 1 mV input offset does not.
    * - S3
      - An N gate drives a P gate. In the register model the driver's outputs return to zero on the same event at which the P gate samples, so a legal event order samples 0. The Icarus probe latched 0 in every cycle whenever the driver's clock moved first. Output delays hide it only while the driver's fall delay exceeds the clock skew.
      - serious
@@ -109,7 +109,7 @@ These cases were found by reading the plan. Each was tried with the shortest sim
      - bbl_chain, the only multi-gate functional bench, has no pass limits, so sign-off passes with a chain that carries wrong bits at ss.
      - serious
      - bbl_chain gets binding rows at tt and ss at 500 MHz: zero wrong bits at every stage and at Z, an evaluated difference of at least 200 mV, and a minimum boosted swing that the sizing study states.
-     - signoff rows chain_wrong_bits (at most 0), chain_eval_diff (at least 210 mV, 1.3 times the six-sigma offset of the whole gate) and chain_swing (at least 0.9 V) on the extracted buffer at tt and ss with 40 mismatch samples each. The ring has no converter stage yet (brief:cell:el_cvt_tbuf_x1).
+     - signoff rows chain_wrong_bits (at most 0), chain_eval_diff (at least 210 mV, 1.3 times the six-sigma offset of the whole gate) and chain_swing (at least 0.9 V) on the extracted buffer at tt and ss with 40 mismatch samples each, and the rows chain_z_wrong_bits, chain_z_hold_margin and chain_z_setup_margin on the converter that reads its last stage.
 
 Review of the equaliser change
 ------------------------------
@@ -144,7 +144,7 @@ The drawn buffer showed a history leak that its schematic had hidden, and the pl
      - After 20 ns of standby at tt the fourth stage of the chain boosts a full-swing wrong value, which a sense stage takes for data.
      - moderate
      - EN low also freezes q, or the datasheet states for how many periods after a restart q is undefined. The converter's study chooses.
-     - the converter issue (brief:cell:el_cvt_tbuf_x1, brief:proof:restart).
+     - The converter's study chose the datasheet statement, because freezing q with EN puts an enable device in every sense path. benches/bbl_restart.sp stops two chains of four stages in standby and restarts them with either clock first; Z is right in every window before the stop, through standby and from three periods after the restart at tt and ss, also after 1 us of standby at ss, and a check from two periods fails (Converter study, section Restart). signoff row restart_z_wrong_bits.
 
 Review of the header gate driver
 --------------------------------

@@ -31,7 +31,8 @@ proc bbl::read_plan {path} {
 }
 
 # The planned half as columns of the half's fingers, each finger turned so
-# that its left and right nets are the planned ones.
+# that its left and right nets are the planned ones. A planned CMOS cell
+# gives its whole width the same way.
 proc bbl::planned_half {fingers plan} {
     set byname {}
     foreach finger $fingers {

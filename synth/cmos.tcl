@@ -235,11 +235,13 @@ proc cmos::place {order rules netlist fingers} {
 
     set xs {}
     set previous ""
+    set last {}
     foreach column $order {
         set length [column_length $column]
         if {$previous eq ""} {
             lappend xs [expr {[column_extension $rules $column] + $length / 2}]
             set previous $column
+            remember_last last $column [lindex $xs end]
             continue
         }
         set half [expr {([column_length $previous] + $length) / 2}]
@@ -265,10 +267,31 @@ proc cmos::place {order rules netlist fingers} {
         if {[dict exists $column space]} {
             set pitch [expr {$pitch + [dict get $column space]}]
         }
+        # past a column with no finger in one row, that row's diffusion is
+        # broken, and its last finger keeps Act.b from the next one
+        foreach type {n p} {
+            set after [dict get $column $type]
+            if {[dict get $previous $type] ne "" || $after eq "" || ![dict exists $last $type]} continue
+            lassign [dict get $last $type] before x_before
+            set need [expr {([dict get $before length] + [dict get $after length]) / 2 \
+                + [end_extension $rules [dict get $before width]] + [end_extension $rules [dict get $after width]] \
+                + $diff_space - ([lindex $xs end] - $x_before)}]
+            set pitch [expr {max($pitch, $need)}]
+        }
         lappend xs [expr {[lindex $xs end] + $pitch}]
         set previous $column
+        remember_last last $column [lindex $xs end]
     }
     return $xs
+}
+
+proc cmos::remember_last {lastVar column x} {
+    upvar 1 $lastVar last
+    foreach type {n p} {
+        if {[dict get $column $type] ne ""} {
+            dict set last $type [list [dict get $column $type] $x]
+        }
+    }
 }
 
 proc cmos::column_extension {rules column} {
@@ -318,8 +341,21 @@ proc cmos::runs {order xs type} {
 }
 
 # DRAWING
-proc cmos::draw {frame rules netlist} {
-    paint_cell $frame [layout $frame $rules $netlist] $netlist
+proc cmos::draw {frame rules netlist {plan {}}} {
+    paint_cell $frame [layout $frame $rules $netlist [planned_options $netlist $plan]] $netlist
+}
+
+# PLANNED CELLS
+# A plan gives the columns of the whole cell, read as for a BBL half, and
+# the cell is routed in the two-layer mode with the plan's rows.
+proc cmos::planned_options {netlist plan} {
+    if {![llength $plan]} {
+        return {}
+    }
+    set fingers [fingers $netlist]
+    set options [dict create fingers $fingers order [bbl::planned_half $fingers $plan] \
+        metal2_straps 1 metal2_first 1 track_rows 1]
+    return [dict merge $options [dict remove $plan columns]]
 }
 
 # Paints a built cell in its frame and labels its pins. Returns the width.
@@ -601,12 +637,17 @@ proc cmos::label_pins {layout pins netlist} {
             set pin [lreplace $pin 1 1]
         }
         lassign $pin net x0 y0 x1 y1
+
+        # without the schematic's direction, a pin on a source or drain is an output
         set class input
         foreach shape $layout {
             if {[lindex $shape 1] eq $net && [lindex $shape 0] in {ndc pdc}} {
                 set class output
                 break
             }
+        }
+        if {[dict exists $netlist directions $net]} {
+            set class [dict get $netlist directions $net]
         }
         paint::pin $net [expr {[lsearch -exact $ports $net] + 1}] $class signal $layer $x0 $y0 $x1 $y1
     }

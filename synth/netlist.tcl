@@ -47,7 +47,35 @@ proc netlist::read {path} {
     if {!$closed} {
         return -code error "netlist: $path has no .ends"
     }
-    return [dict create cell $cell ports $ports devices $devices path $path]
+    set netlist [dict create cell $cell ports $ports devices $devices path $path]
+    set directions [directions $path $text $ports]
+    if {[dict size $directions]} {
+        dict set netlist directions $directions
+    }
+    return $netlist
+}
+
+# PORT DIRECTIONS
+# xschem writes them as a comment, *.PININFO A:I Y:O VDD:B, which the pins
+# of the layout and the LEF take over.
+proc netlist::directions {path text ports} {
+    set classes {I input O output B inout}
+    set directions {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp -nocase {^\s*\*\.PININFO\s(.*)$} $line -> list]} continue
+        foreach word [regexp -all -inline {\S+} $list] {
+            if {![regexp {^(\S+):(\S+)$} $word -> port letter] || ![dict exists $classes $letter]} {
+                return -code error "netlist: $path:$number has the pin direction $word (known: I, O and B)"
+            }
+            if {$port ni $ports} {
+                return -code error "netlist: $path:$number gives a direction to $port, which is no port"
+            }
+            dict set directions $port [dict get $classes $letter]
+        }
+    }
+    return $directions
 }
 
 proc netlist::device {path number words} {

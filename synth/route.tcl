@@ -159,7 +159,7 @@ proc route::metal1_moves {layout rules context net ends gate_columns port use_ba
     }
 
     set moves {}
-    if {[dict get $options metal2_first] && ![llength $gate_columns] && [llength $ends] > 1} {
+    if {[dict get $options metal2_first] && !$port && ![llength $gate_columns] && [llength $ends] > 1} {
         set moves [edge_rows $layout $rules $context $net $ends]
     }
     return [trunks $layout $rules $context $net $ends $rows $columns $gate_columns $extra_columns $bar $port $moves]
@@ -279,9 +279,9 @@ proc route::sink {rules} {
 }
 
 # EDGE ROWS
-# A net that drives no gate may run on Metal2 along the top or the bottom
-# edge, where no Metal2 strap reaches. The row keeps Mn.b/2 from the edge,
-# for the flipped row beyond it.
+# A net that drives no gate and is no port may run on Metal2 along the top
+# or the bottom edge, where no Metal2 strap reaches. The row carries no pin.
+# It keeps Mn.b/2 from the edge, for the flipped row beyond it.
 proc route::edge_rows {layout rules context net ends} {
     set sink [sink $rules]
     set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]

@@ -25,18 +25,18 @@ proc synthesise {build cell} {
 
     # DRAW
     cellname rename (UNNAMED) $cell
+    # a cell that the column search and router do not reach has a plan
+    set plan_path [file join $::root cells $cell.plan]
+    set plan [expr {[file exists $plan_path] ? [bbl::read_plan $plan_path] : {}}]
     switch -glob -- $cell {
         el_tap {
             tap::draw $frame $rules $netlist
         }
         el_bbl_* {
-            # a cell that the column search and router do not reach has a plan
-            set plan_path [file join $::root cells $cell.plan]
-            set plan [expr {[file exists $plan_path] ? [bbl::read_plan $plan_path] : {}}]
             bbl::draw $frame $rules $netlist $plan
         }
         default {
-            cmos::draw $frame $rules $netlist
+            cmos::draw $frame $rules $netlist $plan
         }
     }
 

@@ -19,6 +19,15 @@ case $corner in
     *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 
+# MISMATCH
+# SEED=N takes the corner's mismatch section and draws sample N.
+seed_line=""
+if [ -n "${SEED:-}" ]; then
+    [[ $SEED =~ ^[1-9][0-9]*$ ]] || { echo "SEED must be a positive number" >&2; exit 2; }
+    section=${section}_mismatch
+    seed_line=".option seed=$SEED"
+fi
+
 # PDK_ROOT as the Makefile sets it
 if [ -z "${PDK_ROOT:-}" ]; then
     PDK_ROOT=$(env -u PDK_ROOT make -s --no-print-directory -C "$study/../.." pdk-root)
@@ -47,6 +56,14 @@ dut=${DUT:-$study/el_bbl_buf_x1.sp}
 sed -E 's/^\.subckt[[:space:]]+el_bbl_buf_x1[[:space:]]/.subckt el_bbl_buf_x1_dut /I' "$dut" > "$run/study/dut.sp"
 grep -qi '^\.subckt el_bbl_buf_x1_dut ' "$run/study/dut.sp" || { echo "$dut holds no subcircuit el_bbl_buf_x1" >&2; exit 2; }
 
+# CONVERTER UNDER TEST
+# CVT names another netlist of el_cvt_tbuf_x1, such as a study variant.
+if [ -n "${CVT:-}" ]; then
+    [ -f "$CVT" ] || { echo "no netlist $CVT" >&2; exit 2; }
+    grep -qi '^\.subckt el_cvt_tbuf_x1 ' "$CVT" || { echo "$CVT holds no subcircuit el_cvt_tbuf_x1" >&2; exit 2; }
+    cp "$CVT" "$run/study/el_cvt_tbuf_x1.sp"
+fi
+
 # CORNER LINES BEFORE .END
 # The deck's own .param vdd is a default, and the last .param wins.
 {
@@ -54,6 +71,7 @@ grep -qi '^\.subckt el_bbl_buf_x1_dut ' "$run/study/dut.sp" || { echo "$dut hold
     echo ".lib cornerMOSlv.lib $section"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
+    [ -z "$seed_line" ] || echo "$seed_line"
     for setting in "$@"; do echo ".param $setting"; done
     echo ".end"
 } > "$run/deck.cir"

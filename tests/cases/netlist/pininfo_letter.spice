@@ -1,0 +1,5 @@
+.subckt el_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:Q VDD:B VSS:B
+XMP Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends

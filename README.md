@@ -16,6 +16,8 @@ The PDK must be in $PDK_ROOT (default /opt/pdk). CI installs the Debian packages
 
 benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, it takes the Makefile's default. Its run folder is removed when it ends, unless KEEP_RUN=1 is set, in which case the folder's path is printed. `DUT=NETLIST` makes cycle.cir meter another netlist of the buffer, such as build/extracted/el_bbl_buf_x1.spice. benches/study/offset.sh runs the mismatch offset study over a number of seeds.
 
+`SEED=N` runs a deck with the corner's mismatch section and sample N, and `CVT=NETLIST` replaces the study copy of el_cvt_tbuf_x1, such as benches/study/cvt_trip.sp. benches/bbl_restart.sp stops chains of buffers in standby and restarts them with either clock first, and checks the converter's output against its datasheet.
+
 benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios.
 
 ## Looking at a cell
@@ -26,7 +28,7 @@ benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/
 
 ## State
 
-el_tap, el_inv_x1, el_bbl_buf_x1 and el_bbl_mux2_x1 are drawn so far. el_bbl_mux2_x1 is drawn from a plan, cells/el_bbl_mux2_x1.plan, which gives its column order and its Metal3 rows (Synthesiser, section Planned cells), and its LEF blocks Metal3 over the cell. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_cvt_tbuf_x1 is drawn from a plan too, cells/el_cvt_tbuf_x1.plan, which gives its column order and Metal1 rows. el_bbl_mux2_x1 is drawn from a plan, cells/el_bbl_mux2_x1.plan, which gives its column order and its Metal3 rows (Synthesiser, section Planned cells), and its LEF blocks Metal3 over the cell. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
 |---|---|---|---|---|---|---|
@@ -34,8 +36,9 @@ el_tap, el_inv_x1, el_bbl_buf_x1 and el_bbl_mux2_x1 are drawn so far. el_bbl_mux
 | el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
 | el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
 | el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | generated from its plan | lef/el_bbl_mux2_x1.lef | verilog/el_bbl_mux2_x1.v, functional | pass | pass at tt and ss on the configured vectors |
+| el_cvt_tbuf_x1 | cells/el_cvt_tbuf_x1.sch | generated from its plan | lef/el_cvt_tbuf_x1.lef | verilog/el_cvt_tbuf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
 
-The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the BBL study), Design review (the review of the plan), CI budget and Probes for the second review. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
+The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the BBL study), Converter study (el_cvt_tbuf_x1), Design review (the review of the plan), CI budget and Probes for the second review. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 
 ## Sign-off
 

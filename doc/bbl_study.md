@@ -198,7 +198,7 @@ The steps were coarse (tt 0.8, 1.0, 1.2, 1.5 GHz, ss 0.6, 0.7, 0.8 GHz, ff 1.5, 
 
 ## Ring bench
 
-benches/bbl_chain.sp is the ring above, written for signoff. It has a title line, instantiates el_bbl_buf_x1 by name, feeds everything from {vdd}, sets no temperature, and prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V`. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copy of the cell from benches/study/el_bbl_buf_x1.sp, and signoff drops that subcircuit, because el_bbl_buf_x1 is in the library, and simulates the extracted cell. The schematic must therefore keep the port order A A_N PC PC_b Y Y_N VDD VSS. The converter el_cvt_tbuf_x1 is not built, so the ring has no converter and no figure for Z.
+benches/bbl_chain.sp is the ring above, written for signoff. It has a title line, instantiates el_bbl_buf_x1 by name, feeds everything from {vdd}, sets no temperature, and prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V`. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copy of the cell from benches/study/el_bbl_buf_x1.sp, and signoff drops that subcircuit, because el_bbl_buf_x1 is in the library, and simulates the extracted cell. The schematic must therefore keep the port order A A_N PC PC_b Y Y_N VDD VSS. The ring's last stage also drives el_cvt_tbuf_x1, with 5 fF on Z, and the deck prints the converter's figures after the ring's (Converter study). The ring tables in this note were made before the converter was added. With it, the nominal least evaluated difference is 333.7 mV at tt and 347.8 mV at ss.
 
 signoff/el_cells.toml holds the ring to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least 270 (section Offset with mismatch) and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
 
@@ -479,7 +479,7 @@ Before the final runs we searched widths at random with the cell under test driv
 - The gate driver costs frequency margin: the ring fails at 0.8 GHz at ss, against 1.25 GHz for the eleven-device cell.
 - The boost path is ten times stronger than in the eleven-device cell. The spreads include it, but the mux2 has more devices on it.
 - The restart runs and the charge runs use perfectly matched cells. Mismatch was simulated for the offset and in signoff's ring only.
-- The highest evaluate-phase level (0.84 V at ss, 0.96 V at ff -40 C) is the figure that the converter must clear.
+- The highest evaluate-phase level (0.84 V at ss, 0.96 V at ff -40 C) is what a trip-point converter would have to clear. The drawn converter decides on the difference of the pair instead (Converter study).
 
 ## Sign-off model
 

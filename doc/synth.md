@@ -30,6 +30,8 @@ The N fingers sit at the bottom of the N band and the P fingers at the top of th
 | diffusion that only joins the two fingers | L + Gat.b |
 | diffusion break | L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b |
 
+A column with a finger in one row only breaks the diffusion of the other row, so the fingers on either side of it keep the break's distance from each other.
+
 Source and drain contacts are drawn as columns at minimum pitch, under a Metal1 strap. Straps of VSS and VDD run to the rails. The other nets are routed by synth/route.tcl one by one, those with the fewest choices first:
 
 1. a net of sources and drains in one column gets a straight strap,
@@ -38,7 +40,7 @@ Source and drain contacts are drawn as columns at minimum pitch, under a Metal1 
 
 Gates of one net are first joined by a poly bar across the channel, which passes under Metal1 straps, so such a net needs one gate contact. Every candidate shape is checked against the shapes of other nets before it is kept (M1.b, Gat.b, and Gat.d with Cnt.e to diffusion), and against keep-outs of half the spacing from the cell sides. A net with no clear candidate stops the synthesis with its name.
 
-Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by V1.a + 2 V1.c1) and meet M1.d.
+Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by V1.a + 2 V1.c1) and meet M1.d. A pin takes its direction from the `*.PININFO` line that xschem writes. Without that line a pin on a source or drain is an output, which made the sense inputs of el_cvt_tbuf_x1 and the clock pins of the BBL cells outputs in the LEF.
 
 ## Dual-rail cells
 
@@ -58,7 +60,7 @@ The whole cell is routed at once as a two-layer channel, with the layout options
 
 - every source and drain reaches its net on a Metal2 strap with a Via1 at each end,
 - each net has one Metal1 trunk on the template's tracks (half-tracks next), with gate contacts on it,
-- a net that drives no gate may instead run on Metal2 along the top or bottom edge of the cell, Mn.b/2 inside it (VE and VF in the buffer),
+- a net that drives no gate and is no port may instead run on Metal2 along the top or bottom edge of the cell, Mn.b/2 inside it (VE and VF in the buffer),
 - a via on a contact strap sits inside the strap's end and its Metal1 cover meets M1.d, which the short contact straps of the bridge do not,
 - rails that cross the other row rise on Metal2 to a via kept Mn.b/2 inside the cell edge.
 
@@ -91,9 +93,11 @@ The synthesiser checks that the plan places every finger of the half once, with 
 
 The plan's Metal3 rows are 0.41 um apart (Mn.a + Mn.b), from 0.25 to 4.37 um, which gives eleven, and el_bbl_mux2_x1 uses ten. The LEF therefore blocks Metal3 over the cell. The order of the plan keeps the straps of the internal nodes in the N band and the straps of the gate nets above the channel, because straps at contacts and gates 0.255 um apart may not overlap in height. A lone P column (the equaliser) stands apart, by the plan's space, from lone N columns whose gate contacts sit in the P band.
 
+A CMOS cell can have a plan too. Its columns then run across the whole cell from left to right, and the cell is routed in the two-layer mode (metal2_straps, metal2_first and track_rows) with the plan's rows, without the mirror and the axis pins.
+
 ## Results
 
-Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el_bbl_mux2_x1 on 2026-12-20:
+Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el_bbl_mux2_x1 on 2026-12-20. el_cvt_tbuf_x1 was run on 2026-12-20 with the drawn checks only (`--only drc,lvs,pex,lef,original,abutment`):
 
 | cell | sites | area | kit cell | kit area | synthesis |
 |---|---|---|---|---|---|
@@ -101,8 +105,11 @@ Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el
 | el_inv_x1 | 3 | 6.65 um2 | sg13g2_inv_1 | 5.44 um2 | 2.2 s |
 | el_bbl_buf_x1 | 21 | 46.57 um2 | sg13g2_buf_1 | 7.26 um2 | 1.2 s |
 | el_bbl_mux2_x1 | 53 | 117.53 um2 | sg13g2_mux2_1 | 18.14 um2 | 41.3 s |
+| el_cvt_tbuf_x1 | 14 | 31.05 um2 | sg13g2_ebufn_2 | 18.14 um2 | 0.6 s |
 
 el_bbl_mux2_x1 holds 22 transistors in 38 fingers and takes the place of a latch and a mux. Its width comes from the seventeen columns of each half, three diffusion breaks a half and the spaces that keep the equaliser apart. Its symmetry figures are 4.8% for Y and Y_N (10.15 and 10.66 fF), 2.2% for D1 and 0.6% for D0. Its synthesis time is one Magic run with EL_BUILD in a scratch folder, most of it in routing.
+
+el_cvt_tbuf_x1 holds sixteen transistors in ten columns and is drawn from its plan, cells/el_cvt_tbuf_x1.plan. On the order of the column search, also 14 sites wide, the two-layer router stops at QB (7 of 11 nets). The plan puts the output stage at the left, so that QB is the only net between it and the latch, and names each net's Metal1 rows. XSET and XRESET share no diffusion net with another NMOS and stand side by side, a diffusion break apart, so that A and A_N stay short. The narrowest orders that a search over column orders found are 13 sites wide with A and A_N at opposite ends, where both cross the output stage, and on one of them the router stops at QB too. Its synthesis time is one Magic run with EL_BUILD in a scratch folder.
 
 el_bbl_buf_x1 holds eleven transistors and takes the place of a latch and a buffer, so it cannot be compared with sg13g2_buf_1 alone. Its width comes from the study's 1.4 um header fingers and the 1.0 um bridge gate, which set the tallest and widest columns. Its symmetry figures (make symmetry, from the netlist of `signoff extract`) were 0.8% for A and A_N and 7.2% for Y and Y_N, and after the router changes for the mux they are 1.0% and 7.7% (make symmetry on 2026-12-20).
 
