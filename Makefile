@@ -6,9 +6,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := el_tap el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1 el_cvt_tbuf_x1
-LOGIC_CELLS := el_inv_x1 el_bbl_buf_x1 el_bbl_mux2_x1 el_cvt_tbuf_x1
-DUAL_RAIL_CELLS := el_bbl_buf_x1 el_bbl_mux2_x1
+# CELLS
+# The cells are listed once, in the sign-off configuration, and read from the
+# project beside this Makefile even when make runs in another folder.
+PROJECT := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+cell_list = $(shell tclsh $(PROJECT)/tools/cells.tcl $(1) $(PROJECT)/signoff/el_cells.toml $(PROJECT)/cells)$(if \
+    $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the $(1) cells from signoff/el_cells.toml))
+CELLS := $(call cell_list,all)
+LOGIC_CELLS := $(call cell_list,models)
+DUAL_RAIL_CELLS := $(call cell_list,dual_rail)
 # Cells with a schematic and no layout yet
 SCHEMATIC_CELLS :=
 SOURCES := tech/rules.tcl tech/rule_exceptions.tcl tech/template.tcl $(wildcard synth/*.tcl)

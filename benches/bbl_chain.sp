@@ -1,6 +1,6 @@
 el_bbl_buf_x1 ring of four P and N stages carrying a pattern at the PC frequency, read out by el_cvt_tbuf_x1
 
-* signoff drops these copies of the cells and simulates the library's extracted ones.
+* A study ring for benches/study/run.sh. signoff runs benches/bbl_ring.sp instead.
 .include study/el_bbl_buf_x1.sp
 .include study/el_cvt_tbuf_x1.sp
 .param vdd=1.2 freq=500e6 load=4.5f zload=5f cycles=16

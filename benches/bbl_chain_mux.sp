@@ -1,6 +1,6 @@
 el_bbl_mux2_x1 in a ring of el_bbl_buf_x1 stages, its select driven by a second ring
 
-* signoff drops these copies of the cells and simulates the library's own netlists.
+* A study ring for benches/study/run.sh. signoff runs benches/bbl_ring.sp instead.
 .include study/el_bbl_buf_x1.sp
 .include study/el_bbl_mux2_x1.sp
 .param vdd=1.2 freq=500e6 load=4.5f cycles=24

@@ -22,8 +22,8 @@ RKIT    VDDK  0  {r_kit}
 
 .control
 set noaskquit
-let t_step = per/500
-let t_stop = 9*per
+let t_step = per/250
+let t_stop = (8 + 3/4)*per + t_step
 tran $&t_step $&t_stop
 
 * POSITIVE PART OF WHAT EACH SUPPLY DELIVERS

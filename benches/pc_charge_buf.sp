@@ -62,8 +62,8 @@ CKZN    kz_n  0  {load}
 
 .control
 set noaskquit
-let t_step = per/500
-let t_stop = 9*per
+let t_step = per/250
+let t_stop = (8 + 3/4)*per + t_step
 tran $&t_step $&t_stop
 
 * POSITIVE PART OF WHAT EACH SUPPLY DELIVERS

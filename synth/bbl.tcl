@@ -5,10 +5,6 @@ proc bbl::draw {frame rules netlist {plan {}}} {
 }
 
 # PLAN
-# A plan gives the left half's columns from the outer edge to the axis, each
-# {gate n-finger {left right} p-finger {left right} ?space?} with - for no
-# finger, and the routing: Metal3 rows, Metal1 rows and the lowest gate
-# contact of a lone N column on a Metal3 net. A plan is read as data.
 proc bbl::read_plan {path} {
     if {![file isfile $path]} {
         return -code error "bbl: plan $path does not exist"
@@ -30,9 +26,8 @@ proc bbl::read_plan {path} {
     return $text
 }
 
-# The planned half as columns of the half's fingers, each finger turned so
-# that its left and right nets are the planned ones. A planned CMOS cell
-# gives its whole width the same way.
+# Planned columns, fingers turned
+# cmos::planned_options reads the whole width of a planned CMOS cell here too.
 proc bbl::planned_half {fingers plan} {
     set byname {}
     foreach finger $fingers {
@@ -78,8 +73,7 @@ proc bbl::planned_half {fingers plan} {
     return $order
 }
 
-# The half's devices: the left member of each mirror pair, and each device
-# that the mirror maps onto itself as one of its two equal fingers.
+# HALF DEVICES
 proc bbl::half_devices {netlist sides} {
     set left [lmap pair [dict get $sides pairs] {lindex $pair 0}]
     set self [dict get $sides self]
@@ -108,9 +102,7 @@ proc bbl::half_devices {netlist sides} {
     return $devices
 }
 
-# Columns of the whole cell: the left half's, then their mirror images in
-# reverse order, so the placement is symmetric about the axis and the two
-# middle columns share the diffusion of a net that the mirror keeps.
+# SYMMETRIC PLACEMENT
 proc bbl::columns {netlist {plan {}}} {
     set mirror [mirror::find $netlist]
     puts [mirror::describe [dict get $netlist cell] $mirror]
@@ -156,8 +148,8 @@ proc bbl::columns {netlist {plan {}}} {
     return $full
 }
 
-# The whole cell is routed at once on the symmetric placement, with Metal2
-# straps. The routing itself is not mirrored, because the cross-coupled
+# ROUTING
+# The wires are not mirrored, because the cross-coupled
 # boost pair cannot be: a Y shape on the axis would be its own image, Y_N.
 proc bbl::layout {frame rules netlist {plan {}}} {
     set order [columns $netlist $plan]
@@ -172,8 +164,8 @@ proc bbl::layout {frame rules netlist {plan {}}} {
     set pins [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS)$}]
     set options [dict create fingers $fingers order $order pins $pins \
         odd_sites 1 cross_rails 1 metal2_straps 1 metal2_first 1 track_rows 1]
-    # A planned cell has PC and PC_b as the template's Metal2 pins on the
-    # axis. The buffer's search does not route with them yet.
+    # Only a planned cell gets the Metal2 axis pins of PC and PC_b, because
+    # the buffer does not route with them.
     if {[llength $plan]} {
         set routing [dict merge {metal3 {} rows {} pad_floor 0} [dict remove $plan columns]]
         set options [dict merge $options $routing [dict create fine_rows 1 \

@@ -106,7 +106,6 @@ proc cmos::order {columns {ends {}}} {
                     }
                 }
                 if {$good} {
-                    set visited 0
                     search [lreplace $columns $index $index] {} best best_cost [list $candidate]
                 }
             }
@@ -154,8 +153,8 @@ proc cmos::cost {placed} {
     return [expr {[breaks $placed] + 100 * $misplaced}]
 }
 
-proc cmos::search {left placed bestVar costVar {tail {}}} {
-    upvar 1 $bestVar best $costVar best_cost
+proc cmos::search {left placed best_name cost_name {tail {}}} {
+    upvar 1 $best_name best $cost_name best_cost
     set cost [cost $placed]
     if {$cost >= $best_cost} {
         return
@@ -285,8 +284,8 @@ proc cmos::place {order rules netlist fingers} {
     return $xs
 }
 
-proc cmos::remember_last {lastVar column x} {
-    upvar 1 $lastVar last
+proc cmos::remember_last {last_name column x} {
+    upvar 1 $last_name last
     foreach type {n p} {
         if {[dict get $column $type] ne ""} {
             dict set last $type [list [dict get $column $type] $x]
@@ -455,8 +454,8 @@ proc cmos::fit {frame rules order xs odd} {
 
 # Diffusion, poly and contacted source and drain regions of every run.
 # Returns the terminals, each {net type x bottom top} of its contact strap.
-proc cmos::devices {layoutVar frame rules netlist fingers order xs} {
-    upvar 1 $layoutVar layout
+proc cmos::devices {layout_name frame rules netlist fingers order xs} {
+    upvar 1 $layout_name layout
     set cut [rules::get $rules Cnt_a]
     set cut_space [rules::get $rules Cnt_b]
     set cut_diff [rules::get $rules Cnt_c]
@@ -542,8 +541,8 @@ proc cmos::devices {layoutVar frame rules netlist fingers order xs} {
 
 # VSS runs down to its rail and VDD up to its own. A CMOS cell has VSS
 # only on N and VDD only on P; the header of a BBL gate has VDD on N.
-proc cmos::supply_straps {layoutVar frame rules terminals cross_rails} {
-    upvar 1 $layoutVar layout
+proc cmos::supply_straps {layout_name frame rules terminals cross_rails} {
+    upvar 1 $layout_name layout
     variable supplies
     set cut [rules::get $rules Cnt_a]
     set height [dict get $frame height]
@@ -573,8 +572,8 @@ proc cmos::supply_straps {layoutVar frame rules terminals cross_rails} {
 }
 
 # Poly of a column with both an N and a P finger runs across the channel.
-proc cmos::channel_poly {layoutVar frame rules order xs} {
-    upvar 1 $layoutVar layout
+proc cmos::channel_poly {layout_name frame rules order xs} {
+    upvar 1 $layout_name layout
     set endcap [rules::get $rules Gat_c]
     foreach column $order x $xs {
         set n [dict get $column n]

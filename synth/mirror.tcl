@@ -257,8 +257,8 @@ proc mirror::relabel {signatures} {
     return $colours
 }
 
-proc mirror::bind {mapVar colours net image} {
-    upvar 1 $mapVar map
+proc mirror::bind {map_name colours net image} {
+    upvar 1 $map_name map
     if {[dict get $colours $net] != [dict get $colours $image]} {
         return 0
     }

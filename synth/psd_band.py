@@ -1,5 +1,3 @@
-# Adds the template's pSD band to the GDS that Magic wrote.
-# klayout -b -r synth/psd_band.py -rd source=A.gds -rd band=A.band -rd target=B.gds
 import os
 import re
 import sys

@@ -1,31 +1,33 @@
 namespace eval route {
     variable choices 10     ;# candidate moves of one net
-    variable budget 20000   ;# tries before the search gives up
+    variable budget 300     ;# tries in the whole routing of one cell
     variable step 0.02      ;# search step of rows and contact offsets
 }
 
-# Nets are routed in turn, each on the first of a few candidate rows that is
-# clear. When a net finds none, the nets before it try their next rows. The
-# search stops after a fixed number of tries. Returns the pins.
-proc route::run {layoutVar rules context jobs} {
-    upvar 1 $layoutVar layout
+# SEARCH
+proc route::run {layout_name rules context jobs} {
+    upvar 1 $layout_name layout
     variable pins {}
     variable tries 0
     variable failed ""
     variable deepest 0
     variable reason ""
     variable why ""
-    if {![next layout $rules $context $jobs 0]} {
-        set detail [expr {$why eq "" ? "" : ", $why"}]
-        return -code error "route: no routing found after $tries tries, at best stuck at $failed ([lsearch -index 0 $jobs $failed] of [llength $jobs] nets routed)$detail"
+    if {[next layout $rules $context $jobs 0]} {
+        return $pins
     }
-    return $pins
+
+    # REFUSAL
+    variable budget
+    set routed [lmap job [lrange $jobs 0 [expr {$deepest - 1}]] {lindex $job 0}]
+    set names [expr {[llength $routed] ? " ([join $routed {, }])" : ""}]
+    set detail [expr {$why eq "" ? "" : ", $why"}]
+    set ending [expr {$tries >= $budget ? "within the limit of $budget tries" : "after $tries tries"}]
+    return -code error "route: no routing found $ending, at best stuck at $failed with $deepest of [llength $jobs] nets routed$names$detail"
 }
 
 # JOBS
-# Least freedom first: nets of sources and drains only, then nets that also
-# drive a gate, then inputs, whose gate contact can go anywhere. A job is
-# {net terminals gate_columns}, each gate column as {column x}.
+# least freedom first
 proc route::jobs {netlist fingers order xs terminals} {
     set gated [lsort -unique [lmap column $order {dict get $column gate}]]
     set drained [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
@@ -47,14 +49,14 @@ proc route::jobs {netlist fingers order xs terminals} {
                 lappend gate_columns [list $column $x]
             }
         }
-        lappend jobs [list $net $ends $gate_columns]
+        lappend jobs [list $net $ends $gate_columns]   ;# gate columns as {column x}
     }
     return $jobs
 }
 
 # BACKTRACKING
-proc route::next {layoutVar rules context jobs index} {
-    upvar 1 $layoutVar layout
+proc route::next {layout_name rules context jobs index} {
+    upvar 1 $layout_name layout
     variable pins
     variable tries
     variable budget
@@ -74,9 +76,15 @@ proc route::next {layoutVar rules context jobs index} {
         variable why $reason
     }
     foreach move $moves {
-        if {[incr tries] > $budget} {
+        if {$tries >= $budget} {
+            # a limit this low may strike before any net is stuck
+            if {$failed eq ""} {
+                set deepest $index
+                set failed $net
+            }
             return 0
         }
+        incr tries
         lassign $move shapes pin
         set layout $saved_layout
         commit layout $net [dict get $shapes bar]
@@ -94,15 +102,14 @@ proc route::next {layoutVar rules context jobs index} {
     return 0
 }
 
-proc route::commit {layoutVar net candidate} {
-    upvar 1 $layoutVar layout
+proc route::commit {layout_name net candidate} {
+    upvar 1 $layout_name layout
     foreach shape $candidate {
         shapes::add layout {*}[linsert $shape 1 $net]
     }
 }
 
 # MOVES OF ONE NET
-# Candidates best first, each {{bar SHAPES shapes SHAPES} PIN}.
 proc route::moves {layout rules context net ends gate_columns} {
     set options [dict get $context options]
     set port [expr {$net in [dict get $options pins]}]
@@ -110,9 +117,9 @@ proc route::moves {layout rules context net ends gate_columns} {
         return [list [list [dict create bar {} shapes {}] ""]]
     }
     if {[dict exists $options metal3 $net]} {
-        return [metal3_moves $layout $rules $context $net $ends $gate_columns [dict get $options metal3 $net] $port]
+        return [plan_route::moves $layout $rules $context $net $ends $gate_columns [dict get $options metal3 $net] $port]
     }
-    # gates joined by a poly bar first, then each with its own contact
+    # poly bar first, else a contact each
     set moves [metal1_moves $layout $rules $context $net $ends $gate_columns $port 1]
     if {![llength $moves] && [llength $gate_columns] > 1 && [dict get $options track_rows]} {
         set moves [metal1_moves $layout $rules $context $net $ends $gate_columns $port 0]
@@ -132,7 +139,7 @@ proc route::metal1_moves {layout rules context net ends gate_columns port use_ba
             set gate_columns [lrange $gate_columns 0 0]
         }
     }
-    # gates that no bar joins each get a contact on the trunk
+    # gates off the bar
     set extra_columns [lrange $gate_columns 1 end]
     if {[llength $extra_columns] && ![dict get $options track_rows]} {
         return {}
@@ -166,9 +173,6 @@ proc route::metal1_moves {layout rules context net ends gate_columns port use_ba
 }
 
 # POLY BAR
-# Gates of one net are joined by a poly bar across the channel, which passes
-# under Metal1 straps, so the net needs one gate contact. Returns its shapes,
-# or nothing where no row is clear.
 proc route::poly_bar {layout rules context net gate_columns low high} {
     set frame [dict get $context frame]
     set grid [dict get $frame grid]
@@ -194,10 +198,7 @@ proc route::poly_bar {layout rules context net gate_columns low high} {
 }
 
 # CANDIDATE ROWS
-# Trunks and gate contacts go on the template's Metal1 tracks, nearest the
-# middle of the channel first, then half way between two tracks. Without
-# tracks they go anywhere in the channel on the search step, and a gate
-# contact keeps Cnt.e from the diffusion.
+# tracks, half tracks and fine step, middle first
 proc route::rows {rules context low high gated} {
     variable step
     set frame [dict get $context frame]
@@ -229,8 +230,7 @@ proc route::rows {rules context low high gated} {
     return $rows
 }
 
-# GATE ONLY
-# An input: a gate contact whose Metal1 pad is the pin.
+# INPUT PINS
 proc route::gate_pins {layout rules context net gate_column rows bar} {
     variable choices
     set frame [dict get $context frame]
@@ -255,7 +255,6 @@ proc route::gate_pins {layout rules context net gate_column rows bar} {
 }
 
 # STRAIGHT STRAP
-# Sources and drains in one column and no gate.
 proc route::straight {layout rules context net ends x port bar} {
     lassign [cmos::pin_size $rules] pin_narrow pin_long
     set bottom [tcl::mathfunc::min {*}[lmap end $ends {lindex $end 3}]]
@@ -279,13 +278,10 @@ proc route::sink {rules} {
 }
 
 # EDGE ROWS
-# A net that drives no gate and is no port may run on Metal2 along the top
-# or the bottom edge, where no Metal2 strap reaches. The row carries no pin.
-# It keeps Mn.b/2 from the edge, for the flipped row beyond it.
 proc route::edge_rows {layout rules context net ends} {
     set sink [sink $rules]
     set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-    set keep [expr {[rules::get $rules Mn_b] / 2}]
+    set keep [expr {[rules::get $rules Mn_b] / 2}]   ;# for the flipped row beyond the rail
     set height [dict get $context frame height]
     set moves {}
     foreach y [list [expr {$keep + $half}] [expr {$height - $keep - $half}]] {
@@ -307,10 +303,6 @@ proc route::edge_rows {layout rules context net ends} {
 }
 
 # TRUNKS
-# A horizontal Metal1 run on one row, a strap from every source and drain,
-# and the gate contact, if any, on the trunk itself. The trunk is the pin,
-# so a gate contact inside it needs only the contact's cover. New moves go
-# after MOVES, up to the number of choices.
 proc route::trunks {layout rules context net ends rows columns gate_columns extra_columns bar port moves} {
     variable choices
     variable step
@@ -320,6 +312,7 @@ proc route::trunks {layout rules context net ends rows columns gate_columns extr
     set strap [expr {[rules::get $rules M1_a] / 2}]
     set pitch [dict get $frame m1_pitch]
     lassign [cmos::pin_size $rules] pin_narrow
+    # a gate contact inside the trunk needs only its own Metal1 cover
     set pad [list [expr {$cut + 2 * [rules::get $rules M1_c]}] [expr {$cut + 2 * [rules::get $rules M1_c1]}]]
     if {[dict get $options fine_rows]} {
         # trunks packed closely take the contact's endcap cover along the trunk
@@ -370,7 +363,7 @@ proc route::trunks {layout rules context net ends rows columns gate_columns extr
                 lappend candidate {*}$straps
                 set pin [expr {$port ? [lrange $trunk 1 end] : ""}]
                 if {[dict exists $context axis_pins $net]} {
-                    set box [axis_pin $rules $context $net $y]
+                    set box [plan_route::axis_pin $rules $context $net $y]
                     if {![clear $layout $net [list $box] $context $rules]} continue
                     lappend candidate $box
                     set pin $box
@@ -388,11 +381,6 @@ proc route::trunks {layout rules context net ends rows columns gate_columns extr
 }
 
 # STRAPS TO A TRUNK
-# Each source or drain reaches the trunk at row y on Metal1, or on Metal2
-# where a Metal1 strap would cut another net's trunk. Where Metal2 is
-# allowed, a strap longer than a track pitch is first tried on it, because
-# a long Metal1 strap walls off the channel for later nets. Returns the
-# distinct sets of straps that reach every end.
 proc route::strap_sets {layout rules context net ends y} {
     set options [dict get $context options]
     set strap [expr {[rules::get $rules M1_a] / 2}]
@@ -409,6 +397,8 @@ proc route::strap_sets {layout rules context net ends y} {
                 [expr {$x + $strap}] [expr {max($y + $strap, $top)}]]
             set landing [expr {$y > $top ? $top - $sink : $bottom + $sink}]
             set lifted [metal2_strap $rules $x $landing $y]
+            # A long Metal1 strap walls off the channel for later nets, so a
+            # strap longer than a track pitch tries Metal2 first.
             set long [expr {[dict get $options metal2_first] || [lindex $straight 4] - [lindex $straight 2] > $pitch + 2 * $strap}]
             set attempts [expr {$prefer eq "metal2" && $long ? [list $lifted [list $straight]] : [list [list $straight] $lifted]}]
             set done 0
@@ -433,7 +423,6 @@ proc route::strap_sets {layout rules context net ends y} {
 }
 
 # KEEP-OUTS
-# Keep-outs from the cell sides, so that abutted cells keep their spacing.
 proc route::inside {box width layer rules} {
     lassign $box x0 y0 x1 y1
     set space [dict create metal1 M1_b metal2 Mn_b metal3 Mn_b poly Gat_b]
@@ -441,7 +430,7 @@ proc route::inside {box width layer rules} {
     expr {$x0 >= $keep - 1e-6 && $x1 <= $width - $keep + 1e-6}
 }
 
-# Shapes of NET clear of other nets and of the cell sides.
+# Clear of other nets and sides
 proc route::clear {layout net shapes context rules} {
     set width [dict get $context width]
     set m1_space [rules::get $rules M1_b]
@@ -480,9 +469,8 @@ proc route::clear {layout net shapes context rules} {
 }
 
 # SHAPES
-# Via1 with its Metal1 and Metal2 covers, the long cover along DIRECTION.
-# With area, the Metal1 cover alone meets M1.d, for a contact strap that
-# is too small to.
+# With AREA set, the Metal1 cover alone meets M1.d, for a contact strap
+# that is too small to.
 proc route::via {rules x y direction {area 0}} {
     set via [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]}]
     set narrow [expr {[rules::get $rules V1_a] + 2 * [rules::get $rules V1_c]}]
@@ -502,8 +490,7 @@ proc route::via {rules x y direction {area 0}} {
     return $shapes
 }
 
-# A vertical Metal2 strap from a contact strap at (x, from) to a trunk at
-# (x, to), with a Via1 at each end, its long Metal1 cover along each.
+# Metal2 strap, contact to trunk
 proc route::metal2_strap {rules x from to} {
     set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
     set shapes [concat [via $rules $x $from y 1] [via $rules $x $to x]]
@@ -511,7 +498,7 @@ proc route::metal2_strap {rules x from to} {
     return $shapes
 }
 
-# Channel between the N and P diffusion, where gate contacts and trunks go.
+# Channel between the diffusions
 proc route::channel {layout} {
     set low 0
     set high 1e9
@@ -523,7 +510,7 @@ proc route::channel {layout} {
     return [list $low $high]
 }
 
-# Offsets 0, +g, -g, +2g ... up to limit.
+# Offsets 0, +g, -g, +2g ...
 proc route::steps {limit grid} {
     set values {0.0}
     for {set k 1} {$k * $grid <= $limit + 1e-9} {incr k} {
@@ -532,7 +519,7 @@ proc route::steps {limit grid} {
     return $values
 }
 
-# Shapes of a gate contact at (cx, cy) for a gate column at x.
+# Gate contact at (cx, cy)
 proc route::gate_contact {rules x half cx cy pin} {
     set cut [rules::get $rules Cnt_a]
     set pad [expr {$cut / 2 + [rules::get $rules Cnt_d]}]
@@ -546,8 +533,7 @@ proc route::gate_contact {rules x half cx cy pin} {
         [list pc [expr {$cx - $cut / 2}] [expr {$cy - $cut / 2}] [expr {$cx + $cut / 2}] [expr {$cy + $cut / 2}]]]
 }
 
-# Poly that carries a gate column on to row y, where its own poly stops
-# at the endcap of a lone N or P finger.
+# Poly on from a lone finger
 proc route::gate_reach {frame rules column x y} {
     set pad [expr {[rules::get $rules Cnt_a] / 2 + [rules::get $rules Cnt_d]}]
     # a long gate reaches on no wider than its contact pad
@@ -568,174 +554,6 @@ proc route::gate_reach {frame rules column x y} {
         }
     }
     return $shapes
-}
-
-# METAL3 ROWS
-# A net on a Metal3 row reaches it from every source and drain on a Metal2
-# strap, and from every gate through a contact whose pad carries a Via1.
-# PC and PC_b also get their Metal2 pin on the axis. Returns the distinct
-# moves of six ways to place the gate contacts.
-proc route::metal3_moves {layout rules context net ends gate_columns y port} {
-    set moves {}
-    foreach {side order} {0 high 1 high -1 high 0 near 1 near -1 near} {
-        set move [metal3_move $layout $rules $context $net $ends $gate_columns $y $port $side $order]
-        if {[llength $move] && $move ni $moves} {
-            lappend moves $move
-        }
-    }
-    return $moves
-}
-
-# One move: gate contacts first tried straight over their gate or to SIDE
-# (1 right, -1 left), and at heights near the row or highest first.
-proc route::metal3_move {layout rules context net ends gate_columns y port side order} {
-    set frame [dict get $context frame]
-    set sink [sink $rules]
-    set shapes {}
-    set xs {}
-    # pads of this net keep their spacing from each other too, because
-    # two that nearly touch leave notches
-    set working $layout
-    foreach end $ends {
-        lassign $end name type x bottom top
-        set landing [expr {min(max($y, $bottom + $sink), $top - $sink)}]
-        set stack [stack $rules $x $landing $y [expr {[dict get $frame height] / 2}]]
-        if {![clear $layout $net $stack $context $rules]} {
-            set route::reason "no clear Metal2 strap from [string toupper $type]-diffusion at x = $x to y = $y"
-            return {}
-        }
-        lappend shapes {*}$stack
-        lappend xs $x
-    }
-
-    set pin ""
-    foreach entry $gate_columns {
-        lassign $entry column x
-        set found {}
-        set offsets [steps [expr {[dict get $frame m1_pitch] * 3 / 4}] [expr {2 * [dict get $frame grid]}]]
-        if {$side != 0} {
-            set offsets [lmap dx $offsets {expr {$dx * $side >= 0 ? $dx : [continue]}}]
-        }
-        set heights [pad_rows $frame $rules $column $y [dict get $context options pad_floor]]
-        set reach [expr {min([cmos::column_length $column], [rules::get $rules Cnt_a] + 2 * [rules::get $rules Cnt_d]) / 2}]
-        if {$order eq "high"} {
-            set heights [lsort -real -decreasing $heights]
-        }
-        foreach dx $offsets {
-            set pad_x [expr {$x + $dx}]
-            foreach pad_y $heights {
-                set candidate [gate_contact $rules $x $reach $pad_x $pad_y [cmos::pin_size $rules]]
-                lappend candidate {*}[gate_reach $frame $rules $column $x $pad_y]
-                lappend candidate {*}[stack $rules $pad_x $pad_y $y [expr {[dict get $frame height] / 2}]]
-                if {[clear $working $net $candidate $context $rules]} {
-                    set found $candidate
-                    set found_x $pad_x
-                    break
-                }
-            }
-            if {[llength $found]} break
-        }
-        if {![llength $found]} {
-            set route::reason "no gate contact for the column at x = $x that reaches y = $y"
-            return {}
-        }
-        if {$port && $pin eq ""} {
-            set pin [lrange [lindex $found 2] 1 end]
-        }
-        lappend shapes {*}$found
-        lappend xs $found_x
-        route::commit working $net/pad $found
-    }
-
-    # the row itself, with the Via2 endcap past the outer vias and at least Mn.d
-    set half [expr {[rules::get $rules Mn_a] / 2}]
-    set endcap [expr {[rules::get $rules Vn_a] / 2 + [rules::get $rules Vn_c1]}]
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $endcap}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $endcap}]
-    set least [template::ceil [expr {[rules::get $rules Mn_d] / [rules::get $rules Mn_a]}] [dict get $frame grid]]
-    if {$x1 - $x0 < $least} {
-        set grow [template::ceil [expr {($least - ($x1 - $x0)) / 2}] [dict get $frame grid]]
-        set x0 [expr {$x0 - $grow}]
-        set x1 [expr {$x1 + $grow}]
-    }
-    set row [list metal3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
-    if {![clear $layout $net [list $row] $context $rules]} {
-        set route::reason "Metal3 row at y = $y is not clear"
-        return {}
-    }
-    lappend shapes $row
-
-    if {[dict exists $context axis_pins $net]} {
-        set box [axis_pin $rules $context $net $y]
-        if {![clear $layout $net [list $box] $context $rules]} {
-            set route::reason "no clear Metal2 pin on the axis"
-            return {}
-        }
-        lappend shapes $box
-        set pin $box
-    }
-    return [list [dict create bar {} shapes $shapes] $pin]
-}
-
-# Via1 at (x, from), a Metal2 strap to (x, to) and a Via2 there. A strap
-# shorter than Mn.d allows grows past its Via1, or away from the nearer
-# edge where the two vias stack above MIDDLE or below it.
-proc route::stack {rules x from to {middle 0}} {
-    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-    set cover [expr {([rules::get $rules Vn_a] + 2 * [rules::get $rules Vn_c1]) / 2}]
-    set shapes [via $rules $x $from y 1]
-    lappend shapes [list via2 [expr {$x - $half}] [expr {$to - $half}] [expr {$x + $half}] [expr {$to + $half}]]
-    set low [expr {min($from, $to) - $cover}]
-    set high [expr {max($from, $to) + $cover}]
-    set least [expr {[rules::get $rules Mn_d] / (2 * $half)}]
-    if {$high - $low < $least} {
-        # grown past the Via1 end, so the Via2 end keeps its place on its row
-        set grow [template::ceil [expr {$least - ($high - $low)}] 0.005]
-        if {$from < $to || ($from == $to && $to > $middle)} {
-            set low [expr {$low - $grow}]
-        } else {
-            set high [expr {$high + $grow}]
-        }
-    }
-    lappend shapes [list metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high]
-    return $shapes
-}
-
-# Heights for the gate contact of a column, on the search step: above the
-# N finger of a lone N column and above FLOOR, below the P finger of a lone
-# P column, between the two otherwise, nearest the Metal3 row first.
-proc route::pad_rows {frame rules column y {floor 0}} {
-    variable step
-    set grid [dict get $frame grid]
-    set cut [rules::get $rules Cnt_a]
-    set away [expr {[rules::get $rules Cnt_e] + $cut / 2}]
-    set pad [expr {[lindex [cmos::pin_size $rules] 1] / 2}]
-    set n [dict get $column n]
-    set p [dict get $column p]
-    set low [expr {[rules::get $rules M1_b] + [dict get $frame rail_half] + $pad}]
-    set high [expr {[dict get $frame height] - $low}]
-    if {$n ne ""} {
-        set low [expr {max($low, [lindex [cmos::row_span $frame n [dict get $n width]] 1] + $away)}]
-    }
-    if {$p ne ""} {
-        set high [expr {min($high, [lindex [cmos::row_span $frame p [dict get $p width]] 0] - $away)}]
-    } else {
-        set low [expr {max($low, $floor)}]
-    }
-    set rows {}
-    for {set value [template::ceil $low $grid]} {$value <= $high + 1e-6} {set value [expr {$value + $step}]} {
-        lappend rows [list [expr {abs($value - $y)}] [template::floor $value $grid]]
-    }
-    lmap entry [lsort -real -index 0 $rows] {lindex $entry 1}
-}
-
-# The Metal2 pin of PC or PC_b on the axis, over its template span and on
-# to y, where its row or trunk is.
-proc route::axis_pin {rules context net y} {
-    lassign [dict get $context axis_pins $net] axis from to
-    set half [expr {([rules::get $rules V1_a] + 2 * [rules::get $rules Mn_c]) / 2}]
-    set cover [expr {([rules::get $rules Vn_a] + 2 * [rules::get $rules Vn_c1]) / 2}]
-    list metal2 [expr {$axis - $half}] [expr {min($from, $y - $cover)}] [expr {$axis + $half}] [expr {max($to, $y + $cover)}]
 }
 
 # Shapes of one net on LAYER either overlap or keep SPACE, because two that

@@ -6,8 +6,8 @@ proc shapes::new {} {
     return {}
 }
 
-proc shapes::add {layoutVar layer net x0 y0 x1 y1} {
-    upvar 1 $layoutVar layout
+proc shapes::add {layout_name layer net x0 y0 x1 y1} {
+    upvar 1 $layout_name layout
     if {$x1 <= $x0 || $y1 <= $y0} {
         return -code error "shapes: empty $layer box for $net at $x0 $y0 $x1 $y1"
     }

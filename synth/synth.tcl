@@ -1,8 +1,6 @@
-# Run inside magic -dnull -noconsole with the PDK's magicrc. EL_CELL names the
-# cell, EL_BUILD the build folder (default build/ of the project).
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
-              synth/frame.tcl synth/tap.tcl synth/cmos.tcl synth/route.tcl synth/mirror.tcl synth/bbl.tcl} {
+              synth/frame.tcl synth/tap.tcl synth/cmos.tcl synth/route.tcl synth/plan_route.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 

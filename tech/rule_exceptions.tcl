@@ -1,7 +1,3 @@
-# Key is a deck rule or the line of ihp-sg13g2-drc.tech that holds the
-# message. Rule kinds are value, twice, missing and text, line kinds are
-# value, quote and noname. An entry whose fault has left the kit is stale.
-
 # KIT DISAGREEMENTS
 dict set exceptions AFil_b  {value klayout "Magic spaces diffusion fill 0.42 um apart where the deck asks for 1.0 um."}
 dict set exceptions MFil_a1 {value klayout "Magic sets the metal fill minimum width to 1.0 um where the deck asks for 2.0 um."}

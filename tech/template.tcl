@@ -5,7 +5,7 @@ namespace eval template {
     # Everything else in the frame is derived from these and the rules.
     variable m1_pitch 0.42      ;# horizontal Metal1 tracks
     variable m2_pitch 0.48      ;# vertical Metal2 tracks, also the site width
-    variable tracks 11          ;# Metal1 pitches in the cell height, from doc/template.md
+    variable tracks 11          ;# Metal1 pitches in the cell height, from Cell template
     variable nwell_tracks 6.5   ;# NWell edge, in Metal1 pitches from the bottom
     variable tap_sites 2        ;# el_tap width
     variable pc_tracks {8 10}   ;# PC pin span on the axis, Metal1 track numbers
@@ -118,13 +118,4 @@ proc template::derive {rules} {
         dict set frame $name [set $name]
     }
     return $frame
-}
-
-# Tracks of a cell: Metal1 rows by y, Metal2 columns by x.
-proc template::m1_track {frame index} {
-    return [expr {$index * [dict get $frame m1_pitch]}]
-}
-
-proc template::m2_track {frame index} {
-    return [expr {([dict get $frame m2_pitch] / 2) + $index * [dict get $frame m2_pitch]}]
 }

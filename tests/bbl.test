@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/shapes.tcl synth/paint.tcl synth/cmos.tcl
-              synth/route.tcl synth/mirror.tcl synth/bbl.tcl} {
+              synth/route.tcl synth/plan_route.tcl synth/mirror.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 set buffer [netlist::read [file join $root tests cases netlist el_bbl_buf_x1.spice]]
@@ -71,6 +71,27 @@ test bbl-2.2 {the two middle columns share a source the mirror keeps} -body {
         expr {[dict get $left $type right] eq [dict get $right $type left] ? [dict get $left $type right] : "break"}
     }
 } -result {PC_b PC}
+
+# The step bound holds for the whole search, over every last column that
+# ends on a kept net. Bounded a last column at a time, the xor2 half cost
+# 18622 orders with most_steps 1000.
+test bbl-2.3 {the column search keeps one step bound for the whole half} -setup {
+    set steps $cmos::most_steps
+    set cmos::most_steps 1000
+    set orders 0
+    rename cmos::cost cmos::counted_cost
+    proc cmos::cost {placed} {
+        incr ::orders
+        counted_cost $placed
+    }
+} -body {
+    bbl::columns [netlist::read [file join $root tests cases netlist bbl_xor2.spice]]
+    expr {$orders < 5000 ? "bounded" : "$orders orders"}
+} -cleanup {
+    rename cmos::cost {}
+    rename cmos::counted_cost cmos::cost
+    set cmos::most_steps $steps
+} -result bounded
 
 # PAIRS FOR THE SYMMETRY CHECK
 test bbl-3.1 {the buffer's mirror pairs are its two port pairs} -body {
@@ -140,14 +161,14 @@ test bbl-4.10 {a Metal3 row too near the cell edge stops the synthesis with its 
     set plan [bbl::read_plan $mux_plan]
     dict set plan metal3 [dict merge {VF 0.05} [dict remove [dict get $plan metal3] VF]]
     bbl::layout $frame $rules $mux $plan
-} -returnCodes error -match glob -result {route: no routing found after 0 tries, at best stuck at VF (0 of 17 nets routed), no clear Metal2 strap from N-diffusion at x = * to y = 0.05}
+} -returnCodes error -match glob -result {route: no routing found after 0 tries, at best stuck at VF with 0 of 17 nets routed, no clear Metal2 strap from N-diffusion at x = * to y = 0.05}
 
 # VIA STACKS
 test bbl-5.1 {a stack shorter than Mn.d grows away from its Via2 end} -body {
     set rules [rules::load]
     set result {}
     foreach {from to middle} {1.0 1.2 2.31 3.6 3.4 2.31 4.0 4.0 2.31} {
-        lassign [lindex [lsearch -inline -all -index 0 [route::stack $rules 1.0 $from $to $middle] metal2] end] layer x0 y0 x1 y1
+        lassign [lindex [lsearch -inline -all -index 0 [plan_route::stack $rules 1.0 $from $to $middle] metal2] end] layer x0 y0 x1 y1
         lappend result [format "%.3f %.3f %.3f" [expr {($x1 - $x0) * ($y1 - $y0)}] $y0 $y1]
     }
     set result
@@ -155,7 +176,7 @@ test bbl-5.1 {a stack shorter than Mn.d grows away from its Via2 end} -body {
 
 test bbl-5.2 {a long stack keeps the Via2 cover past its far end} -body {
     set rules [rules::load]
-    lassign [lindex [lsearch -inline -all -index 0 [route::stack $rules 1.0 0.8 3.0] metal2] end] layer x0 y0 x1 y1
+    lassign [lindex [lsearch -inline -all -index 0 [plan_route::stack $rules 1.0 0.8 3.0] metal2] end] layer x0 y0 x1 y1
     format "%.3f %.3f" $y0 $y1
 } -result {0.655 3.145}
 
@@ -163,7 +184,7 @@ test bbl-5.3 {gate contacts of a lone N column stay above the floor} -body {
     set rules [rules::load]
     set frame [template::derive $rules]
     set column [dict create gate S n [dict create width 0.8 length 0.13] p ""]
-    set rows [route::pad_rows $frame $rules $column 3.5 3.3]
+    set rows [plan_route::pad_rows $frame $rules $column 3.5 3.3]
     list [expr {[tcl::mathfunc::min {*}$rows] >= 3.3}] [lindex $rows 0]
 } -result {1 3.5}
 

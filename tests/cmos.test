@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {tech/rules.tcl tech/template.tcl synth/netlist.tcl synth/paint.tcl synth/shapes.tcl
-              synth/frame.tcl synth/cmos.tcl synth/route.tcl synth/bbl.tcl} {
+              synth/frame.tcl synth/cmos.tcl synth/route.tcl synth/plan_route.tcl synth/bbl.tcl} {
     source [file join $root $file]
 }
 set cases [file join $root tests cases netlist]

@@ -22,7 +22,7 @@ test template-1.2 {rail is not wide metal} -body {
     expr {[dict get $frame rail_width] <= [rules::get $rules M1_e_w] + 1e-9}
 } -result 1
 
-test template-1.3 {frame numbers as worked in doc/template.md} -body {
+test template-1.3 {frame numbers as worked in the Cell template note} -body {
     lmap name {height site_width rail_width nwell_bottom nwell_side pdiff_bottom pdiff_top
                psd_bottom psd_top psd_side ndiff_bottom ngate_bottom ndiff_top diff_side
                tap_width tap_reach} {

@@ -1,5 +1,3 @@
-# Prints the mirror pairs of nets of a dual-rail cell, one pair a line:
-# tclsh tools/pairs.tcl NETLIST
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root synth netlist.tcl]
 source [file join $root synth mirror.tcl]

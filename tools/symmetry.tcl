@@ -268,24 +268,24 @@ proc symmetry::main {arguments} {
         puts [report $result]
         return [expr {[dict get $result pass] ? 0 : 1}]
     }
-    if {[catch {listed $result [lindex $arguments 2]} gate]} {
-        puts stderr $gate
+    if {[catch {listed $result [lindex $arguments 2]} verdict]} {
+        puts stderr $verdict
         puts "SYMMETRY FAIL"
         return 2
     }
     set lines [lrange [split [report $result] \n] 0 end-1]
-    foreach name [dict get $gate misses] {
+    foreach name [dict get $verdict misses] {
         lappend lines "symmetry.listed_miss = $name"
     }
-    foreach name [dict get $gate stale] {
+    foreach name [dict get $verdict stale] {
         lappend lines "symmetry.stale_listing = $name"
     }
     puts [join $lines \n]
-    if {[llength [dict get $gate unlisted]] || [llength [dict get $gate stale]]} {
+    if {[llength [dict get $verdict unlisted]] || [llength [dict get $verdict stale]]} {
         puts "SYMMETRY FAIL"
         return 1
     }
-    puts [expr {[llength [dict get $gate misses]] ? "SYMMETRY OPEN" : "SYMMETRY PASS"}]
+    puts [expr {[llength [dict get $verdict misses]] ? "SYMMETRY OPEN" : "SYMMETRY PASS"}]
     return 0
 }
 

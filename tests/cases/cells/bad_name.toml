@@ -1,0 +1,2 @@
+[library]
+cells = ["el_tap", "el inv x1"]

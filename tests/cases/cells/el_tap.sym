@@ -1,0 +1,12 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -50 40 -50 {}
+B 5 -62.5 -32.5 -57.5 -28.5 {name=VDD dir=in}
+B 5 -62.5 -12.5 -57.5 -8.5 {name=VSS dir=in}

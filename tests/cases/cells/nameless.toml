@@ -1,0 +1,5 @@
+[library]
+cells = ["el_tap"]
+
+[[cell]]
+verilog = ""

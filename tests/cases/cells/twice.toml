@@ -1,0 +1,2 @@
+[library]
+cells = ["el_tap", "el_inv_x1", "el_tap"]

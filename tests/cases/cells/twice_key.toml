@@ -1,0 +1,3 @@
+[library]
+cells = ["el_tap"]
+cells = ["el_inv_x1"]

@@ -1,0 +1,3 @@
+[library]
+cells = ["el_tap", "el_inv_x1"
+layout = "build/gds/{cell}.gds"

@@ -22,23 +22,39 @@ benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/
 
 ## Looking at a cell
 
-`make pictures` renders the GDS of every cell in CELLS to build/png/NAME.png, 1600 by 800 pixels, with KLayout in batch mode and the kit's layer properties (sg13g2.lyp). The pictures stay under build/ and are not committed. The command below opens a cell in KLayout with the same layer properties.
+`make pictures` renders the GDS of every cell to build/png/NAME.png with KLayout in batch mode and the kit's layer properties (sg13g2.lyp). The frame is the cell's outline with a margin of 0.4 um and a strip above it for the cell name, drawn at 100 pixels per um, so every row cell comes out at the same scale and a wide cell such as el_bbl_mux2_x1 fills its picture. A cell wider than about 40 um is drawn at a smaller scale, so that no side exceeds 4000 pixels. The pin names are the labels on the metal pin and text layers, printed in white over their pins. tools/render.py fails on a GDS with no such label. The pictures stay under build/ and are not committed. The command below opens a cell in KLayout with the same layer properties.
 
     klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/el_bbl_buf_x1.gds
 
 ## State
 
-el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_cvt_tbuf_x1 is drawn from a plan too, cells/el_cvt_tbuf_x1.plan, which gives its column order and Metal1 rows. el_bbl_mux2_x1 is drawn from a plan, cells/el_bbl_mux2_x1.plan, which gives its column order and its Metal3 rows (Synthesiser, section Planned cells), and its LEF blocks Metal3 over the cell. Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn from plans, cells/el_bbl_mux2_x1.plan and cells/el_cvt_tbuf_x1.plan, which give their column order and their Metal3 or Metal1 rows (Synthesiser, section Planned cells). The LEF of el_bbl_mux2_x1 blocks Metal3 over the cell.
 
-| cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic |
-|---|---|---|---|---|---|---|
-| el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass | open, no bench yet |
-| el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss |
-| el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
-| el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | generated from its plan | lef/el_bbl_mux2_x1.lef | verilog/el_bbl_mux2_x1.v, functional | pass | pass at tt and ss on the configured vectors |
-| el_cvt_tbuf_x1 | cells/el_cvt_tbuf_x1.sch | generated from its plan | lef/el_cvt_tbuf_x1.lef | verilog/el_cvt_tbuf_x1.v, functional | pass | pass at tt and ss on the configured vectors |
+The table is the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`, verdict SIGNOFF OPEN). CI runs the same checks and benches with the same mismatch seeds, and its run on a clean clone of b62dc2d under `taskset -c 0,1` also ended SIGNOFF OPEN (CI budget, section Measured). The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.
 
-The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the BBL study), Converter study (el_cvt_tbuf_x1), Design review (the review of the plan), CI budget and Probes for the second review. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
+| cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic | bench rows |
+|---|---|---|---|---|---|---|---|
+| el_tap | cells/el_tap.sch | generated | lef/el_tap.lef | none | pass, original not compared | open, no bench yet | none |
+| el_inv_x1 | cells/el_inv_x1.sch | generated | lef/el_inv_x1.lef | verilog/el_inv_x1.v, functional | pass | pass at tt and ss | none |
+| el_bbl_buf_x1 | cells/el_bbl_buf_x1.sch, eleven devices | generated | lef/el_bbl_buf_x1.lef | verilog/el_bbl_buf_x1.v, functional | pass | pass at tt and ss on the configured vectors | chain_eval_diff and chain_swing missed, and three of the four stretch rows of pc_charge_buf |
+| el_bbl_mux2_x1 | cells/el_bbl_mux2_x1.sch | generated from its plan | lef/el_bbl_mux2_x1.lef | verilog/el_bbl_mux2_x1.v, functional | pass | pass at tt and ss on the configured vectors | the four data-independence rows missed, the ring rows met |
+| el_cvt_tbuf_x1 | cells/el_cvt_tbuf_x1.sch | generated from its plan | lef/el_cvt_tbuf_x1.lef | verilog/el_cvt_tbuf_x1.v, functional | pass | pass at tt and ss on the configured vectors | met |
+
+Two misses bear on what the first paragraph promises:
+
+- The drawn el_bbl_buf_x1 is the eleven-device cell. The sized design has fourteen devices, with an equaliser and a gate driver for the header and footer against the history leak, and the synthesiser does not route it yet (Sizing of el_bbl_buf_x1, section Layout). Every figure of the drawn buffer is for the eleven-device cell.
+- el_bbl_mux2_x1 misses all four data-independence rows on its extracted netlist at tt and ss. The worst is the sum of the three supplies at tt, whose spread is 0.678 of sg13g2_mux2_1's against the specification's 0.1 (Study of el_bbl_mux2_x1, section Data independence).
+
+Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+
+| command | time on two cores | run |
+|---|---|---|
+| `make` | LEAD TO FILL | LEAD TO FILL |
+| `make test` | LEAD TO FILL | LEAD TO FILL |
+| `make pictures` | LEAD TO FILL | LEAD TO FILL |
+| `make check` | LEAD TO FILL | LEAD TO FILL |
+
+The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the buffer study), Study of el_bbl_mux2_x1 (the mux2's schematic, layout, faults and ring), Converter study (el_cvt_tbuf_x1), Design review (the findings of the reviews and what covers them), CI budget and Probes for the second review. The study decks are in benches/study and the probe decks in benches/probes. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 
 ## Sign-off
 
@@ -48,13 +64,40 @@ The project needs the command `signoff`, which is installed on the machine and i
 |---|---|---|
 | unit tests (tests/all.tcl) | N passed, M failed | 0 only if every test passed |
 | symmetry of each dual-rail cell (tools/symmetry.tcl) | SYMMETRY PASS, SYMMETRY OPEN or SYMMETRY FAIL | 0 for PASS and OPEN |
-| `signoff run signoff/el_cells.toml` | SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF FAIL or SIGNOFF ERROR as its last line | 0 for PASS and OPEN |
+| `signoff run signoff/el_cells.toml` | SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR as its last line | 0 for PASS, OPEN and PARTIAL |
 
 The symmetry check compares the extracted capacitance of each net with that of its mirror image (the true and false ports, and the internal nets that the mirror moves), and a pair is over the limit when the two differ by more than 2% of the larger. A pair over the limit can be listed in signoff/pending as `symmetry:CELL:NET`, where NET is the pair's first net as tools/pairs.tcl prints it (symmetry:el_bbl_buf_x1:Y). The check prints SYMMETRY OPEN when at least one pair is over the limit and every such pair is listed. It prints SYMMETRY FAIL when a pair over the limit is not listed, when a listed pair meets the limit, or when an input cannot be read or parsed, and SYMMETRY PASS otherwise.
 
-Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. It exits 0, so `make check` and CI succeed, but it is not a sign-off. .ci/run prints signoff/pending after the check and ends with the test count and the verdict.
+Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. It exits 0, so `make check` and CI succeed, but it is not a sign-off. SIGNOFF PARTIAL means that checks were left out by `--only` or `--early`. It exits 0 too, but CI fails on it, because part of sign-off did not run.
+
+.ci/run prints signoff/pending after the check, and tools/verdict.sh then prints the test count and the verdict from the check's log, build/check.out. CI passes only when the log holds a test count with no failed test and a SIGNOFF verdict, every SIGNOFF verdict in it is PASS or OPEN, and `make check` exited 0. A missing or empty log fails.
 
 signoff/el_cells.limits.toml holds the specification's locked limits and is kept equal to the locked copy outside the project. signoff/el_cells.toml lists the cells, views, benches, rows of our own and planted faults.
+
+## Adding a cell
+
+A cell is listed once, in `cells` of [library] in signoff/el_cells.toml, which is the list that signoff judges. The Makefile reads its own lists from that line with tools/cells.tcl, and make stops when the table cannot be read. A cell has a Verilog model unless its [[cell]] entry sets `verilog = ""`, as el_tap does.
+
+The cell's name chooses how synth/synth.tcl draws it:
+
+| name | drawn by |
+|---|---|
+| el_tap | the well tie (synth/tap.tcl) |
+| el_bbl_* | the dual-rail placer and router (synth/bbl.tcl) |
+| any other name | the CMOS placer and router (synth/cmos.tcl) |
+
+A dual-rail cell is named el_bbl_*, and its symbol has the pins PC and PC_b. The symmetry check runs on these cells. make stops when a name and a symbol disagree, because the prefix alone chooses the placer, and a dual-rail cell under another name would be drawn as a CMOS cell and left out of the symmetry check.
+
+A new cell NAME takes these steps:
+
+1. Draw cells/NAME.sch and cells/NAME.sym in xschem. The schematic's ipin, opin and iopin give the LEF pin directions.
+2. Write the functional model cells/NAME.v, unless the cell has no logic.
+3. Write cells/NAME.plan when the column search and the router do not reach the cell (Synthesiser, section Planned cells).
+4. Add NAME to `cells` in signoff/el_cells.toml. Give it a [[cell]] entry for settings of its own, such as `legal` and `vectors` for a dual-rail cell or `verilog = ""` for a cell without logic.
+5. Run `make` and `make views`, and commit lef/NAME.lef and verilog/NAME.v.
+6. Run `make check`, and list in signoff/pending whatever the cell does not meet yet.
+
+The netlists in tests/cases/netlist are inputs of the synthesiser's unit tests, which run without xschem and without a build. A new cell needs a copy there only when a unit test reads it.
 
 ## Rows
 

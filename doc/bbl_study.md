@@ -1,6 +1,6 @@
 # Sizing of el_bbl_buf_x1
 
-el_bbl_buf_x1 has the fourteen devices of the architecture's buffer: a header and a footer, two NMOS pull-ups and two NMOS pull-downs, a bridge gated by PC_b, a boost stage of two PMOS with sources on PC and two NMOS with sources on PC_b, a PMOS equaliser between Y and Y_N gated by PC, and a gate driver for the header and footer. The gate driver is a clocked inverter powered from PC_b and switched by PC (GATEP and GATEN), whose output HG opens the header and footer only near the PC trough. It replaces the PC_b gating of the first drawn cell and is described under History independence. The study copy and these tables hold the fourteen-device design. The drawn cell still has eleven devices, because the synthesiser does not route the new ones yet (section Layout). We chose the widths from transient runs of real BBL stages at 500 MHz and kept no isolation devices. Every length is 0.13 um except those of the bridge and GATEP.
+el_bbl_buf_x1 has fourteen devices: a header and a footer, two NMOS pull-ups and two NMOS pull-downs, a bridge gated by PC_b, a boost stage of two PMOS with sources on PC and two NMOS with sources on PC_b, a PMOS equaliser between Y and Y_N gated by PC, and a gate driver for the header and footer. The gate driver is a clocked inverter powered from PC_b and switched by PC (GATEP and GATEN), whose output HG opens the header and footer only near the PC trough. It replaces the PC_b gating of the first drawn cell and is described under History independence. The study copy and these tables hold the fourteen-device design. The drawn cell still has eleven devices, because the synthesiser does not route the new ones yet (section Layout). We chose the widths from transient runs of real BBL stages at 500 MHz and kept no isolation devices. Every length is 0.13 um except those of the bridge and GATEP.
 
 | device | type | w total (um) | l (um) | ng | finger w (um) |
 |---|---|---|---|---|---|
@@ -17,16 +17,7 @@ el_bbl_buf_x1 has the fourteen devices of the architecture's buffer: a header an
 
 Header, footer, bridge, equaliser and both gate-driver devices map onto themselves in the mirror, so they are written with ng=2 and each finger goes to one side. The bridge and GATEP are at the minimum finger width and their length does the weakening.
 
-The margins at 500 MHz from the ring of four real stages in benches/bbl_chain.sp (study copy, no mismatch) are:
-
-| corner | evaluated difference (mV), target 210 | boosted swing (V) | standby current from VDD, worst input state |
-|---|---|---|---|
-| tt, 1.2 V, 25 C | 334 | 1.154 | 14.4 pA |
-| ss, 1.08 V, 125 C | 347 | 1.026 | 0.89 nA |
-| ff, 1.32 V, -40 C | 332 | 1.303 | not run |
-| ff, 1.32 V, 125 C | 373 | 1.272 | 7.9 nA |
-
-The highest PC frequency was measured on the eleven-device cell only (section Highest PC frequency).
+The margins at 500 MHz are in sections Evaluation and boost, Charge per cycle and Standby, and the evaluated-difference target in section Offset with mismatch.
 
 ## Set-up
 
@@ -58,18 +49,18 @@ The conditions of every run are:
 
 ## Evaluation and boost
 
-The ring loads a one into both N stages with `.ic` and crosses the rails from the last stage back to the first, so each stage sees 1 1 0 0 repeating and every transition occurs. It checks both stages at every boost top for 16 periods and leaves out the first two periods, which settle from the released clamp (56 checks).
+The ring loads a one into both N stages with `.ic` and crosses the rails from the last stage back to the first, so each stage sees 1 1 0 0 repeating and every transition occurs. It checks both stages at every boost top for 16 periods and leaves out the first two periods, which settle from the released clamp (56 checks). The last stage also drives el_cvt_tbuf_x1 (section Ring bench). The table is from the deck of commit 1df1579, nominal models.
 
 | corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | max_eval_level_V |
 |---|---|---|---|---|---|
-| tt | `benches/study/run.sh benches/bbl_chain.sp tt` | 0 | 333.7 | 1.154 | 0.917 |
-| ss | `benches/study/run.sh benches/bbl_chain.sp ss` | 0 | 346.7 | 1.026 | 0.842 |
-| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold` | 0 | 332.5 | 1.303 | 0.956 |
-| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot` | 0 | 373.2 | 1.272 | 0.920 |
+| tt | `benches/study/run.sh benches/bbl_chain.sp tt` | 0 | 333.7 | 1.147 | 0.926 |
+| ss | `benches/study/run.sh benches/bbl_chain.sp ss` | 0 | 347.8 | 0.994 | 0.851 |
+| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold` | 0 | 332.5 | 1.299 | 0.965 |
+| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot` | 0 | 373.7 | 1.266 | 0.933 |
 
-The eleven-device cell gave 249, 278, 244 and 335 mV and swings of 1.178, 1.031, 1.308 and 1.307 V in the same ring. The gate driver opens the header later, at a higher PC_b, so the evaluation runs from a stronger header and the difference rises by 40 to 90 mV. The swing falls by up to 35 mV, because the equaliser adds drain capacitance to each output.
+Without the converter (the deck of commit efab052) the evaluated differences are within 1.2 mV of these and the swings are 1.154, 1.026, 1.303 and 1.272 V. In the ring of commit 273b105, which has no converter either, the eleven-device cell gave 249, 278, 244 and 335 mV and swings of 1.178, 1.031, 1.308 and 1.307 V. The gate driver opens the header later, at a higher PC_b, so the evaluation runs from a stronger header and the difference rises by 40 to 90 mV. The swing falls by up to 35 mV, because the equaliser adds drain capacitance to each output, and the converter takes up to 32 mV more at ss (Converter study, section Load on the driver).
 
-cycle.cir gives the same figures for one cell, split by transition, with the levels at the end of the boost (`benches/study/run.sh benches/study/cycle.cir CORNER | grep ^CYCLE`).
+cycle.cir gives the figures for one cell without the converter, split by transition, with the levels at the end of the boost (`benches/study/run.sh benches/study/cycle.cir CORNER | grep ^CYCLE`).
 
 | corner | evaluated difference, data changes (mV) | evaluated difference, data repeats (mV) | high output at boost top (V) | low output at boost top (mV) |
 |---|---|---|---|---|
@@ -78,7 +69,7 @@ cycle.cir gives the same figures for one cell, split by transition, with the lev
 | ff, -40 C | 334 to 336 | 333 to 335 | 1.306 to 1.308 | -0.2 to 0.3 |
 | ff, 125 C | 376 to 377 | 373 to 375 | 1.275 to 1.279 | -2.8 to -1.7 |
 
-Note that the outputs do not return to VSS while PC is low. The high output follows PC down only until it is about a threshold above the low output, which the boost NMOS lifts with PC_b, and the equaliser then pulls the two together. max_eval_level_V is the highest output level seen while the stage's PC pin is below VDD/2, and it includes this tail (0.84 V at ss, 0.96 V at ff -40 C). The converter's trip points must sit above it. At ss a repeated value still evaluates 6 to 15 mV more than a changed one, against 40 mV in the eleven-device cell.
+Note that the outputs do not return to VSS while PC is low. The high output follows PC down only until it is about a threshold above the low output, which the boost NMOS lifts with PC_b, and the equaliser then pulls the two together. max_eval_level_V is the highest output level seen while the stage's PC pin is below VDD/2, and it includes this tail. A converter with trip points would have to sit above it, which is why the drawn converter decides on the difference of the pair (Converter study, section Comparison with trip points). At ss a repeated value still evaluates 6 to 15 mV more than a changed one, against 40 mV in the eleven-device cell.
 
 ## History independence
 
@@ -134,29 +125,6 @@ We keep 0.4 um. By our measure 0.7 um still evaluates 250 mV at ss, but sampled 
 
 The equaliser and the gate driver add 3.3 um of gate width to the cell's 10.5 um. The mean charge per cycle of all three supplies changes from 59.0 to 61.1 fC at tt and from 42.7 to 42.0 fC at ss on the extracted cell, and from 49.9 to 52.3 fC and 34.7 to 35.0 fC on the study copy. The drawn area is not known yet, because the cell is not drawn with them (section Layout).
 
-### el_bbl_mux2_x1
-
-The mux2 schematic carries the same equaliser and gate driver, and it does not yet meet its limits. pc_charge (the specification's bench, every one of the 64 transitions, drivers of the extracted buffer) gives on the schematic in `signoff run signoff/el_cells.toml` (items `*_ratio/schematic`):
-
-| corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
-|---|---|---|---|---|---|---|
-| tt | 1.47 | 2.02 | 2.58 | 3.39 | 21.55 | 0.068, 0.094, 0.120, 0.157 |
-| ss | 3.07 | 2.78 | 0.42 | 3.75 | 19.28 | 0.159, 0.144, 0.022, 0.194 |
-
-Most of the remainder is still a change-or-repeat term in VDD and a term in PC_b that follows the next value. The schematic writes the bridge and the equaliser with ng=2, which gives Y their inner diffusion. Written as opposed fingers, as they will be drawn, the PC spread in mux_cycle.cir falls from 1.07 to 0.79 fC at tt and from 1.30 to 1.20 fC at ss, and the other spreads move by less than 0.25 fC. A probe of the mux2 schematic (benches/study/mux_cycle.cir with the variant in /tmp, not committed) traced the PC_b term to VE and VF, which are left at different levels by the last evaluation and meet the old low output through the half-evaluated inputs of the next value. It found that the outputs are still 0.13 to 0.18 V apart when HG opens, because between the two clock thresholds neither the PMOS equaliser nor the boost devices conduct well. A variant that links VE to VF with an NMOS gated by PC, resets both outputs to VSS with an NMOS pair gated by a second clocked inverter (on from about PC_b = 0.55 V until HG rises) and drops the PMOS equaliser met about 0.7 of the mux's limits:
-
-| variant, mux2 schematic, mux_cycle.cir | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | evaluated difference (mV) |
-|---|---|---|---|---|---|---|
-| equaliser and gate driver, as committed | tt | 1.07 | 1.28 | 2.08 | 3.30 | 312 |
-| equaliser and gate driver, as committed | ss | 1.30 | 1.48 | 0.84 | 2.86 | 286 |
-| link, reset pair and its driver, no equaliser, l_gatep 0.35 um | tt | 0.81 | 0.35 | 0.41 | 0.78 | 295 |
-| the same | ss | 0.51 | 0.41 | 0.52 | 1.03 | 233 |
-| the same | ff, 125 C | 2.26 | 0.70 | 0.43 | 1.64 | 323 |
-| the same, 1 fF more on the reset gate net | ss | 0.51 | 0.48 | 0.99 | 1.62 | 233 |
-| the same, 1 fF more on HG | ss | 0.58 | 0.30 | 0.33 | 0.81 | 202 |
-
-We have not adopted it. It adds five devices and a second delayed net to a cell whose routing is already the hardest in the library, it draws about 45% more charge per cycle, because the reset dumps the old high output's charge into VSS, and 1 fF of wiring on either delayed net costs either the VDD spread or the evaluated difference at ss. The first drawn mux keeps the equaliser and the gate driver, and its extracted figures are in section Mux2 layout. The variant was not drawn.
-
 ## Offset with mismatch
 
 The evaluated difference must exceed the offset of the whole gate, boost pair and evaluation networks together. We measured it with the PDK's sections mos_tt_mismatch and mos_ss_mismatch, each of which replaces its plain corner section. benches/study/offset.cir drives A and A_N from ideal sources at VDD/2, split by delta, and bisects delta until the boost flips. A run keeps its sample across alterparam and reset only when the deck holds `.option seed`, so benches/study/offset.sh writes one for each seed (a `setseed` in .control comes after the circuit has been read and does not repeat a sample). Each sample is bisected after a boosted one and after a boosted zero, and the two are averaged to remove the data memory. The offset is the flip point times the nominal gain from delta to the evaluated difference, so it is referred to the evaluated difference at the outputs. Seeds 1 to 50 were used for every row.
@@ -181,60 +149,37 @@ The evaluated difference must exceed the offset of the whole gate, boost pair an
 - At ss the evaluation networks dominate, because VDD/2 is close to their threshold. With full-swing inputs the ring's evaluated difference varies by only 3.4 mV sigma from sample to sample, so the table is an upper bound.
 - The study copy writes the equaliser with ng=2, which puts the inner diffusion on Y. With the equaliser written as two opposed fingers the nominal offset at tt falls from -4.2 to -0.7 mV.
 
-We set the evaluated-difference target to 1.3 times the worst |mean| + 6 sigma, rounded up. The worst case is the fourteen-device cell at tt, 207.4 mV, so the target is 270 mV. The factor covers the 95% bound on a sigma estimated from 50 samples (1.25) and block routing imbalance, which the extracted cell does not hold: an imbalance of about 0.3 fF between Y and Y_N cost 4 mV, so 1 fF would cost about 13 mV. The nominal ring clears the target by 64 mV at tt and 77 mV at ss. signoff holds the drawn cell to it in the chain_eval_diff row (section Ring bench).
+We set the evaluated-difference target to 1.3 times the worst |mean| + 6 sigma, rounded up. The worst case is the fourteen-device cell at tt, 207.4 mV, so the target is 270 mV. The factor covers the 95% bound on a sigma estimated from 50 samples (1.25) and block routing imbalance, which the extracted cell does not hold: an imbalance of about 0.3 fF between Y and Y_N cost 4 mV, so 1 fF would cost about 13 mV. The nominal ring clears the target by 64 mV at tt and 78 mV at ss (section Evaluation and boost). signoff holds the drawn cell to it in the chain_eval_diff row (section Ring bench).
 
 ## Highest PC frequency
 
-We ran the ring at rising frequencies. The last passing and first failing frequencies are:
+We swept the ring's frequency in the study of commit 455775e, before the converter was added, in coarse steps (tt 0.8, 1.0, 1.2, 1.5 GHz, ss 0.6, 0.7, 0.8 GHz, ff 1.5, 2.0, 2.5 GHz), so each limit lies somewhere between the two columns below. The table is the last pass and first failure of that sweep, run again in the deck of commit 1df1579, which has the converter on the last stage. The same frequencies pass and fail in both decks.
 
 | corner | command of the last pass | wrong_bits | min_eval_diff_mV | min_swing_V | first failing frequency, wrong_bits |
 |---|---|---|---|---|---|
-| tt | `benches/study/run.sh benches/bbl_chain.sp tt freq=1.2e9` | 0 | 393.4 | 1.073 | 1.5 GHz, 28 |
-| ss | `benches/study/run.sh benches/bbl_chain.sp ss freq=0.7e9` | 0 | 311.8 | 0.974 | 0.8 GHz, 28 |
-| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold freq=2.0e9` | 0 | 402.3 | 1.138 | 2.5 GHz, 28 |
-| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot freq=2.0e9` | 0 | 231.6 | 0.899 | 2.5 GHz, 56 |
+| tt | `benches/study/run.sh benches/bbl_chain.sp tt freq=1.2e9` | 0 | 358.8 | 0.959 | 1.5 GHz, 28 |
+| ss | `benches/study/run.sh benches/bbl_chain.sp ss freq=0.7e9` | 0 | 261.2 | 0.832 | 0.8 GHz, 28 |
+| ff, -40 C | `benches/study/run.sh benches/bbl_chain.sp ff_cold freq=2.0e9` | 0 | 363.8 | 0.996 | 2.5 GHz, 42 |
+| ff, 125 C | `benches/study/run.sh benches/bbl_chain.sp ff_hot freq=2.0e9` | 0 | 193.4 | 0.711 | 2.5 GHz, 56 |
 
-The steps were coarse (tt 0.8, 1.0, 1.2, 1.5 GHz, ss 0.6, 0.7, 0.8 GHz, ff 1.5, 2.0, 2.5 GHz), so each limit lies somewhere between the two columns. At 500 MHz and ss the cell has a factor of 1.4 in frequency, against 2.4 for the eleven-device cell (1.2 GHz at ss, 2.1 GHz at tt). The gate driver costs the difference: GATEP is weak and long, so HG rises late, and at a higher frequency the header opens too late for the evaluation. A shorter GATEP buys frequency back at the price of the spreads in History independence.
+Note that a pass here means no wrong bit, and the last passes at ss and ff 125 C are below the evaluated-difference target and the 0.9 V swing of signoff's rows. The eleven-device cell, in the ring of commit 273b105 swept in steps of 50 MHz near the edge, passed at 1.2 GHz and failed at 1.25 GHz at ss (26 wrong bits), and passed at 2.1 GHz and failed at 2.15 GHz at tt (43 wrong bits). At 500 MHz and ss the fourteen-device cell therefore has a factor of 1.4 in frequency, against 2.4 for the eleven-device cell. The gate driver costs the difference: GATEP is weak and long, so HG rises late, and at a higher frequency the header opens too late for the evaluation. A shorter GATEP buys frequency back at the price of the spreads in History independence.
 
 ## Ring bench
 
-benches/bbl_chain.sp is the ring above, written for signoff. It has a title line, instantiates el_bbl_buf_x1 by name, feeds everything from {vdd}, sets no temperature, and prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V`. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copy of the cell from benches/study/el_bbl_buf_x1.sp, and signoff drops that subcircuit, because el_bbl_buf_x1 is in the library, and simulates the extracted cell. The schematic must therefore keep the port order A A_N PC PC_b Y Y_N VDD VSS. The ring's last stage also drives el_cvt_tbuf_x1, with 5 fF on Z, and the deck prints the converter's figures after the ring's (Converter study). The ring tables in this note were made before the converter was added. With it, the nominal least evaluated difference is 333.7 mV at tt and 347.8 mV at ss.
+benches/bbl_chain.sp is the ring above, kept for the study runs of this note. signoff runs benches/bbl_ring.sp, which holds every clocked cell of the library in one ring under one set of mismatch samples: the four-stage data ring with el_bbl_mux2_x1 as stage 2, the ten-stage select ring that drives its S and S_N (Study of el_bbl_mux2_x1, section Ring), and el_cvt_tbuf_x1 on stage 3 with 5 fF on Z (Converter study). The deck has a title line, instantiates the cells by name, feeds everything from {vdd} and sets no temperature. Its `.param vdd=1.2` is a default that signoff's own line overrides. For standalone runs it includes the study copies from benches/study, and signoff drops those subcircuits and simulates the extracted cells, so each schematic must keep its port order (A A_N PC PC_b Y Y_N VDD VSS for the buffer). It prints `checked_bits`, `wrong_bits`, `min_eval_diff_mV`, `min_swing_V` and `max_eval_level_V` over the thirteen buffer stages, the same figures with the prefix `mux_` for the mux stage, and the converter's figures. The run ends one sample after the last window of Z that it checks.
 
-signoff/el_cells.toml holds the ring to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least 270 (section Offset with mismatch) and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
+signoff/el_cells.toml holds the buffer stages to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least the target of section Offset with mismatch, and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
 
-signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). In `signoff run signoff/el_cells.toml` it gave no wrong bit in 80 runs, a smallest evaluated difference of 239.8 mV (tt, sample 17; 239.8 to 280.1 mV over both corners) and a smallest swing of 0.992 V (ss, sample 29). The eleven-device cell's own offset, measured with a 2.0 um equaliser added, gives a target of 1.3 times 160.6 mV, about 210 mV, which it meets. The row asks for the 270 mV of the fourteen-device design, so it stands on signoff/pending until that cell is drawn.
+signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). `signoff sim signoff/el_cells.toml bbl_ring pc_charge pc_charge_buf` on the tree of issue 16 gave:
 
-### Mux in the ring
+| row | worst of 80 runs | where | runs outside the limit |
+|---|---|---|---|
+| chain_wrong_bits | 0 | every run | 0 |
+| chain_eval_diff | 238.9 mV | tt, sample 33, stage 5 | 54 |
+| chain_swing | 0.677 V | ss, sample 24, stage 13 | 40, every ss run |
 
-benches/bbl_chain_mux.sp is the same ring with el_bbl_mux2_x1 as stage 2, a P stage. D0 takes the output of stage 1 and D1 the same rails crossed, so the two data inputs always differ and a mux that selects the wrong input inverts the bit. S and S_N come from the last stage of a second ring of ten el_bbl_buf_x1 stages without crossing, whose N stages are loaded with 1 1 0 0 0. The select is therefore driven by a real N-phase stage, and it repeats every five periods against the data ring's four, so in 24 periods the mux sees all 16 pairs of successive (S, D0) values. The .control block carries held[] for all 14 stages, with the select in the mux's expected value, and checks every stage at every boost top after the first two periods (308 checks). The deck prints the five figures of bbl_chain.sp under the same names, and mux_eval_diff_mV and mux_swing_V for the mux stage alone. It includes both study copies, and signoff drops them. signoff simulates the extracted mux, so the instance must keep the schematic's port order D0 D0_N D1 D1_N S S_N PC PC_b Y Y_N VDD VSS.
-
-We ran it on the study copies without mismatch, and with D0 and D1 swapped inside the mux. For the fault a temporary copy of the deck included a copy of the study mux in which the gates of the eight data devices were moved from D0 to D1 and back. Neither copy was kept, so those two rows name the deck they were made from.
-
-| corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | max_eval_level_V | mux_eval_diff_mV | mux_swing_V |
-|---|---|---|---|---|---|---|---|
-| tt | `benches/study/run.sh benches/bbl_chain_mux.sp tt` | 0 | 301.7 | 1.133 | 0.933 | 319.3 | 1.155 |
-| ss | `benches/study/run.sh benches/bbl_chain_mux.sp ss` | 0 | 281.6 | 1.005 | 0.852 | 281.6 | 1.033 |
-| ff, -40 C | `benches/study/run.sh benches/bbl_chain_mux.sp ff_cold` | 0 | 306.2 | 1.288 | 0.972 | 321.2 | 1.308 |
-| ff, 125 C | `benches/study/run.sh benches/bbl_chain_mux.sp ff_hot` | 0 | 353.4 | 1.248 | 0.941 | 353.4 | 1.276 |
-| tt, D0 and D1 swapped | a copy of bbl_chain_mux.sp, as for tt | 42 | -337.4 | -1.173 | 0.933 | -321.1 | -1.161 |
-| ss, D0 and D1 swapped | a copy of bbl_chain_mux.sp, as for ss | 42 | -375.7 | -1.048 | 0.852 | -335.4 | -1.037 |
-
-With the swap every mux bit is inverted and the ring carries the inverted data on, so a later stage counts as wrong only where the real sequence and the expected one differ (42 of 308). A copy of the deck that prints each stage (not committed) put the nominal minimum at tt on stage 3, the buffer that the mux drives.
-
-The mismatch runs below used a temporary copy of run.sh (not kept) with the sections mos_tt_mismatch and mos_ss_mismatch and a `.option seed=N` line, for seeds 1 to 40, and signoff's own run with its 40 samples. signoff simulates the extracted eleven-device buffer and the mux schematic. The sample of each worst value is in parentheses.
-
-| netlists | corner | command | wrong_bits | min_eval_diff_mV | min_swing_V | mux_eval_diff_mV |
-|---|---|---|---|---|---|---|
-| study copies | tt | run.sh with mismatch, seeds 1 to 40 | 0 | 284.4 (5) | 1.124 (4) | 303.5 (12) |
-| study copies | ss | the same | 0 | 264.8 (34) | 0.991 (4) | 264.8 (34) |
-| drawn buffer, mux schematic | tt | `signoff run signoff/el_cells.toml --only spec -v`, before the mux was drawn | 0 | 223.2 (19) | 1.132 (21) | 328.6 (19) |
-| drawn buffer, mux schematic | ss | the same run | 0 | 245.9 (19) | 0.941 (25) | 307.8 (21) |
-
-signoff holds the ring to the rows chain_mux_wrong_bits, chain_mux_eval_diff and chain_mux_swing, with the limits and samples of the buffer's ring. Before the mux was drawn it simulated the schematic, which met wrong_bits and swing and missed the evaluated difference in 79 of 80 runs. The drawn mux is in section Mux2 layout.
-
-- In signoff the mux itself evaluates at least 328.6 mV at tt and 307.8 mV at ss. The lowest stage is the drawn eleven-device buffer that it drives (stage 3, checked for sample 19 at both corners with the per-stage copy), which is the buffer's own miss in chain_eval_diff, made worse behind the mux.
-- With the fourteen-device study copies the mux is the weak stage at ss, with a mean of 279.0 mV and a sigma of 5.3 mV, and 2 of 40 samples fall below 270 mV. Drawing the fourteen-device buffer will therefore not be enough for this row, and the mux needs margin of its own.
-- One run of the deck takes about 8 s on one thread.
+- At tt every buffer stage but stage 13 evaluates less than 270 mV in sample 33. The eleven-device cell's own offset, measured with a 2.0 um equaliser added (extracted, ss, section Offset with mismatch), gives a target of 1.3 times 160.6 mV, about 210 mV, which every run meets. The row asks for the target of the fourteen-device design, so it stands on signoff/pending until that cell is drawn.
+- Stage 13 drives S and S_N of the mux, whose select devices and wiring load it more than any other stage, and the next select stage. Its swing is the only one below 0.9 V in sample 24, on 17 of its 22 checked boosts. Before issue 16 the mux and the buffers ran in separate rings, and this stage's swing was counted in chain_mux_swing (0.677 V, ss, sample 24, the full sign-off run of b62dc2d), so the mux row carried the buffer's miss. The mux stage itself swings at least 1.000 V (Study of el_bbl_mux2_x1, section Ring).
 
 ## Standby
 
@@ -325,7 +270,7 @@ The chain of el_bbl_buf_x1 now uses the fourteen-device study copy. The isolated
 | ff, -40 C | 19.1 to 20.5 / 18.5 to 19.6 | 1.79 to 1.96 / 1.61 to 1.75 | 1.30 to 1.31 | 23.1 to 23.6 | 332 |
 | ff, 125 C | 35.4 to 36.6 / 33.4 to 34.6 | 5.28 to 5.48 / 4.94 to 5.17 | 1.27 to 1.28 | 25.6 to 26.7 | 373 |
 
-The eleven-device cell drew at most 1.24 uA at tt, 0.94 uA at ss and 3.6 uA at ff 125 C, and at most 0.19 fC a boost. The path is now ten to fifteen times stronger. The driver's header opens fully on its own HG while the cell under test boosts, so the driver's evaluated levels, which are the cell's inputs, sit higher and turn the cell's evaluation devices further on. The path charge differs by 0.2 to 0.5 fC between a repeat and a change of the driver's next bit, and the cycle spreads of Charge per cycle include it. We still add no isolation devices, because those spreads stay below a tenth of sg13g2_buf_1's at every corner, while isolation costs evaluated difference and two devices. The mux2 has more evaluation devices between its outputs, and its decision must include this path (Probes for the second review, case 1).
+In the deck of commit 273b105 the eleven-device cell drew at most 1.24 uA at tt, 0.94 uA at ss, 3.0 uA at ff -40 C and 3.6 uA at ff 125 C, and at most 0.19 fC a boost, so the peak path current is now 7 (ff, -40 C) to 13 (tt) times larger. The table above was run again on commit 1df1579 and gave the same figures. The driver's header opens fully on its own HG while the cell under test boosts, so the driver's evaluated levels, which are the cell's inputs, sit higher and turn the cell's evaluation devices further on. The path charge differs by 0.2 to 0.5 fC between a repeat and a change of the driver's next bit, and the cycle spreads of Charge per cycle include it. We still add no isolation devices, because those spreads stay below a tenth of sg13g2_buf_1's at every corner, while isolation costs evaluated difference and two devices.
 
 For the eleven-device cell, the evaluated difference at ss with narrower isolation devices was:
 
@@ -343,7 +288,7 @@ For that cell we concluded:
 - The droop that it causes is at most 20 mV of swing at ss against the isolated cell.
 - Isolation costs 50 mV of evaluated difference at ss with the widest single finger (1.9 um), and more with narrower devices, 0.5 um falls below 200 mV. It adds two devices and 3.8 um of NMOS width to the 10.5 um that the cell has. Their gates are on PC_b, which already crosses the axis on poly, so they add no Metal1 crossing.
 
-The mux is different, because a select pair between the rails opens a second path that depends on whether D1 and D0 agree (Probes for the second review, case 1), so its decision should be made with this deck's method on el_bbl_mux2_x1.
+The mux has a second path through its selects, which this deck has not measured (Study of el_bbl_mux2_x1, section Open points).
 
 ## Restart from standby
 
@@ -366,86 +311,7 @@ In both orders the first stage of the chain carries the source's data from its t
 
 ## Layout
 
-The drawn cell and cells/el_bbl_buf_x1.sch are still the eleven-device buffer of commit d8a88e9, and every signoff figure of el_bbl_buf_x1 is for that cell. The synthesiser does not yet route the fourteen-device netlist. Its column search puts the boost pair on the axis, and that column leaves room for four Metal1 rows between its contact straps, while seven nets (Y, Y_N, PC, PC_b, HG, VE and VF) must cross the axis. A router that jogs trunks between rows on Metal2 and a placement that splits N and P columns got seven of nine nets routed and stopped at Y. That work is kept on the branch split-trunks, with its failing test, for the mux2 layout, which needs the same resources. Until then the study copy holds the design, and the extracted figures above come from the drawn cell with the new devices added by variant.tcl, without their wiring.
-
-## Mux2 layout
-
-el_bbl_mux2_x1 is drawn from its plan (Synthesiser, section Planned cells). LVS, DRC, abutment, LEF and the logic check at tt and ss pass. Drawing it changed three device widths, and its extracted netlist misses the data-independence rows by more than the schematic did.
-
-### Changes to the schematic
-
-- HEADER has four fingers (0.7 um) in place of two, so that the two header fingers of a half share VDD and the chain keeps the channel free above them.
-- BOOSTN and BOOSTN_N have two fingers each (0.5 um), so that each boost PMOS finger shares a column with an NMOS finger and no lone P column stands next to the axis.
-- GATEP is 1.0 um and 0.13 um long (two fingers), in place of 0.3 um and 0.4 um. With the old size the extracted mux wrote wrong bits in every ss run of the ring and pc_charge stopped at ss, because HG rose to only 0.19 to 0.34 V at the PC trough, against about 1.0 V needed. HG carries about 10 fF of wiring, more than twice the gate load of the headers and footers (3.9 um of gate, about 4 fF), which is the sensitivity that review G1 predicted. We edited the two GATEP fingers in a copy of signoff's pc_charge run folder at ss and read HG at the PC trough of cycles 4 to 8:
-
-| GATEP finger, w and l | HG at the PC trough (V) | outputs |
-|---|---|---|
-| 0.15 um, 0.40 um (schematic before) | 0.19 to 0.34 | Y stays high whatever the data |
-| 0.15 um, 0.13 um | 0.59 to 0.72 | evaluates |
-| 0.3 um, 0.13 um | 0.79 to 0.89 | evaluates |
-| 0.5 um, 0.13 um (schematic now) | 1.01 to 1.05 | evaluates |
-
-The study copy benches/study/el_bbl_mux2_x1.sp carries the same three changes. The study's own figures for the mux (section History independence) were made before them and were not run again.
-
-### Wiring
-
-From `signoff extract signoff/el_cells.toml el_bbl_mux2_x1` on the drawn cell, wiring capacitance per net (fF):
-
-| PC_b | VE | Y_N | HG | Y | PC | S | VE1 | VF1 | S_N | VF | VE0 | VF0 | D0, D0_N, D1, D1_N |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 14.06 | 11.74 | 10.66 | 10.19 | 10.15 | 10.13 | 9.43 | 6.71 | 6.64 | 6.22 | 5.80 | 5.14 | 5.11 | 0.66 to 0.69 |
-
-The internal nodes carry 5 to 12 fF each, because each has a Metal3 row from its left contacts to their images on the right, up to 22 um long. Y and Y_N each couple about 3.5 fF to the PC trunk between them and 2.1 fF to each other. `make symmetry` gives 4.8% between Y and Y_N, 2.2% between D1 and D1_N and 0.6% between D0 and D0_N (limit 2%).
-
-### Data independence
-
-pc_charge in `signoff run signoff/el_cells.toml --only spec,logic -v` on 2026-12-20, on the extracted mux, every one of the 64 transitions, with mean charges per cycle of 104.1 fC at tt and 85.3 fC at ss from the three supplies together:
-
-| corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
-|---|---|---|---|---|---|---|
-| tt | 3.20 | 6.73 | 8.47 | 14.58 | 21.52 | 0.149, 0.313, 0.394, 0.678 |
-| ss | 6.01 | 4.99 | 4.34 | 12.83 | 19.25 | 0.312, 0.259, 0.226, 0.666 |
-
-The ss figures are from the full `signoff run signoff/el_cells.toml` of the same day, which gave the same ratios. Against the schematic (0.068, 0.094, 0.120 and 0.157 at tt) every row is two to four times worse. To see where the spread comes from, we ran the tt deck of that run again, in copies of its run folder, with parts of the mux's extracted capacitance removed and once with GATEP set back. The post is `SIGNOFF_DIR=FOLDER tclsh benches/pc_charge_post.tcl el_bbl_mux2_x1`.
-
-| extracted mux at tt | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) |
-|---|---|---|---|---|
-| as extracted | 3.20 | 6.73 | 8.47 | 14.58 |
-| no wiring capacitance on VE, VE0, VE1, VF, VF0 and VF1 | 1.20 | 4.95 | 5.84 | 10.31 |
-| no capacitance from Y or Y_N to any net but each other | 2.40 | 6.63 | 5.69 | 10.94 |
-| no capacitance on HG | 3.15 | 3.55 | 8.58 | 11.76 |
-| no capacitance on S or S_N | 2.76 | 3.52 | 8.75 | 11.71 |
-| no capacitance on PC or PC_b | 1.87 | 5.13 | 5.49 | 9.36 |
-| no wiring capacitance at all | 1.00 | 1.69 | 3.42 | 3.82 |
-| no wiring capacitance, and GATEP back at 0.15 um by 0.40 um a finger | 0.97 | 1.58 | 1.94 | 2.45 |
-
-The wiring accounts for 10.8 of the 14.6 fC. No one net carries it: the internal nodes, the outputs, HG, the selects and the clocks each take 3 to 5 fC off the sum when their capacitance is removed, HG and the selects mostly from the PC_b spread and the clocks mostly from the VDD spread. Without wiring the drawn devices give 3.8 fC, near the schematic's 3.4 fC, and the wider GATEP costs 1.4 fC of that, mostly in VDD. The internal nodes follow whichever output their data device connects, so the charge on their rows can depend on the data of the branch that is not selected, which would explain their share. We tried one other plan, with the equaliser, bridge, gate driver and headers at the outer edge and the evaluation networks next to the boost pairs on the axis. It routed at the same 53 sites, with two Metal2 notches still to clear, and cut the wiring of the internal nodes by 18 to 42% (VE 11.74 to 9.61 fF, VF0 5.11 to 2.97 fF), but Y and Y_N grew to 12.19 and 12.75 fF. The tt sum spread went from 14.58 to 14.25 fC and the VDD spread from 8.47 to 8.84 fC, so we kept the first plan. Shortening the nodes alone is not enough, and the next layout must cut the coupling of every net above, which points at a smaller cell with shorter rows rather than at one net. The four rows stand on signoff/pending with the figures above.
-
-The spread check's sensitivity to a load on Y_N alone, measured on the schematic with a capacitor inside the cell under test, is 0.8 fC of PC spread per fF. The PC row crosses 0.1 at about 0.86 fF at tt and already fails at ss, and it rises by 0.02 at about 0.54 fF at tt and 0.56 fF at ss. A minimum Metal1 wire over field is about 0.085 fF per um (the kit's Magic extraction values), so 0.54 fF is about 6.5 um. The planted fault false_rail_load runs the Y_N trunk on to both cell sides, about 9.6 um more Metal1, which raises Y_N's extracted wiring from 10.66 to 12.91 fF (`signoff extract` in a patched copy), because the extension also couples to its neighbours.
-
-### Planted faults
-
-signoff runs the four faults of the mux in every full run (tests/faults). On 2026-12-20 lvs caught d0_d1_swapped and s_sn_exchanged (the internal nodes VE0, VE1, VF0 and VF1 wired differently), and logic caught d0_d1_swapped in its second entry (5 of 9 steps differ at tt). The two charge faults cannot be counted while their rows fail on the intact cell, so we ran the tt deck of pc_charge in copies of signoff's run folder with the faulted cell's extracted netlist in place of the mux:
-
-| extracted mux at tt | PC ratio | PC_b ratio | VDD ratio | sum ratio |
-|---|---|---|---|---|
-| intact | 0.149 | 0.313 | 0.394 | 0.678 |
-| false_rail_load (Y_N trunk to both cell sides) | 0.198 | 0.360 | 0.412 | 0.799 |
-| bridge_removed (bridge taken from the schematic and the plan) | 0.274 | 0.290 | 0.433 | 0.828 |
-
-Both faults raise the PC and sum rows well past the 0.02 that the sensitivity run calls a catch. Without the bridge the PC_b row falls on the extracted cell, unlike on the schematic, where it rose from 0.094 to 0.160 as review E2 expected. The bridge_removed entry names the PC_b row as the issue asked, so it would miss the fault even on a cell that met the row, and its pending row says so.
-
-### Ring with the drawn mux
-
-benches/bbl_chain_mux.sp in the same signoff run, 40 mismatch samples a corner:
-
-| row | worst of 80 runs | where | runs outside the limit |
-|---|---|---|---|
-| chain_mux_wrong_bits | 0 | every run | 0 |
-| chain_mux_eval_diff | 231.3 mV | tt, sample 39 | 73 |
-| chain_mux_swing | 0.677 V | ss, sample 24 | 40, every ss run |
-
-signoff prints the worst value of each row over both corners, so the figures of the other corner were not kept.
+The drawn cell and cells/el_bbl_buf_x1.sch are still the eleven-device buffer of commit d8a88e9, and every signoff figure of el_bbl_buf_x1 is for that cell. The synthesiser does not yet route the fourteen-device netlist. Its column search puts the boost pair on the axis, and that column leaves room for four Metal1 rows between its contact straps, while seven nets (Y, Y_N, PC, PC_b, HG, VE and VF) must cross the axis. A trial router that jogged trunks between rows on Metal2, with a placement that split N and P columns, routed seven of nine nets and stopped at Y. It is not in the repository. The fourteen-device netlist is a routing case of the unit tests that the router must route, and it stands on signoff/pending as synth:miss:buf_gated. Until it routes, the study copy holds the design, and the extracted figures above come from the drawn cell with the new devices added by variant.tcl, without their wiring.
 
 ## How the widths were chosen
 
@@ -474,12 +340,11 @@ Before the final runs we searched widths at random with the cell under test driv
 
 ## Open points
 
-- el_bbl_mux2_x1 misses the four locked rows on its extracted netlist at tt and ss, by more than on its schematic (section Mux2 layout). The next layout must shorten the internal nodes and balance Y and Y_N. The reset-and-link variant of section History independence was not tried on the layout.
-- ss at -40 C is the weak corner of the gate driver (review G2). GATEP was widened for the mux's HG wiring (review G1), and the buffer's study copy keeps the old size.
-- The gate driver costs frequency margin: the ring fails at 0.8 GHz at ss, against 1.25 GHz for the eleven-device cell.
-- The boost path is ten times stronger than in the eleven-device cell. The spreads include it, but the mux2 has more devices on it.
+- The drawn cell is the eleven-device buffer, and chain_eval_diff waits for the fourteen-device cell (sections Layout and Ring bench).
+- ss at -40 C is the weak corner of the gate driver (review G2). GATEP was widened for the mux's HG wiring (Study of el_bbl_mux2_x1, section Changes to the schematic), and the buffer's study copy keeps the old size.
+- The gate driver costs frequency margin (section Highest PC frequency).
+- The boost path is stronger than in the eleven-device cell (section Boost path and isolation devices). The buffer's cycle spreads include it.
 - The restart runs and the charge runs use perfectly matched cells. Mismatch was simulated for the offset and in signoff's ring only.
-- The highest evaluate-phase level (0.84 V at ss, 0.96 V at ff -40 C) is what a trip-point converter would have to clear. The drawn converter decides on the difference of the pair instead (Converter study).
 
 ## Sign-off model
 

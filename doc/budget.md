@@ -28,17 +28,61 @@ Stages of the first two-core run, timed one by one in the same clone with `tasks
 
 The clone outside the project's parent folder has no locked copy beside it, so its lock check was N/A. CI runs with the copy beside it.
 
+## Unit costs
+
+Each figure is one run on one core (`taskset -c 0` or `-c 1`, `OMP_NUM_THREADS=1`), from the run folders that signoff writes, on 2026-12-20, with no other simulation on those cores.
+
+| unit | time |
+|---|---|
+| one sample of bbl_ring (13 buffer stages, the mux and the converter, 24 periods), tt / ss | 17.1 s / 16.2 s |
+| the same, transient and linearize only | 13.8 s |
+| one sample of the former bbl_chain (4 buffer stages and the converter, 16 periods), tt | 4.1 s |
+| one sample of the former bbl_chain_mux (13 buffer stages and the mux, 24 periods), tt | 11.9 s |
+| one sample of bbl_restart, tt | 5.9 s |
+| pc_charge, 64 cycles of the mux and sg13g2_mux2_1, tt, step of a 500th / a 250th of a period | 161.5 s / 81.8 s |
+| pc_charge_buf, tt, the same two steps | 8.8 s / 5.5 s |
+| tbuf_cap, tt | 4.1 s |
+| synthesis of el_bbl_mux2_x1 / el_bbl_buf_x1 / el_cvt_tbuf_x1 (`make build/mag/NAME.mag`) | 28.6 s / 1.2 s / 0.9 s |
+| the unit tests of 1df1579 (`make test`, two cores) | 39.3 s |
+
+A planted fault costs the rebuild of what its patch touches and the check that it names. For bridge_removed and false_rail_load that is the mux's synthesis and pc_charge at tt and ss, one after the other, since signoff runs each fault on one core. The ring's .control block, which checks every stage at every boost top in ngspice's interpreter, takes about 4.7 s of the 17.1 s. A loop of 1000 plain `let` statements on a loaded ring already takes about 0.5 s, so writing the checks as vector operations would save little.
+
+## Time step
+
+pc_charge measures charge by integrating the supply currents, so its step sets the accuracy of every spread. We ran the signoff decks of the extracted mux and buffer at tt and ss with steps of a 1000th, 500th, 250th, 125th and 64th of a period and compared the spreads with those at a 1000th (run folders of `signoff sim signoff/el_cells.toml pc_charge pc_charge_buf`, with the step edited in copies).
+
+| largest change of any spread from a 1000th | 500th | 250th | 125th | 64th |
+|---|---|---|---|---|
+| mux, tt | 0.003 fC | 0.013 fC (kit) | 0.075 fC (kit) | 0.32 fC (kit) |
+| mux, ss | 0.001 fC | 0.005 fC (vdd) | 0.009 fC (kit) | 0.032 fC (kit) |
+| buffer, tt | not run | 0.007 fC (kit) | 0.047 fC (kit) | not run |
+| buffer, ss | not run | 0.003 fC (kit) | 0.014 fC (supply) | not run |
+| mux run time at tt | 161.5 s | 81.8 s | 37.8 s | 22.4 s |
+
+We took a 250th, the largest step that keeps every spread within 0.05 fC of the finest run. 0.05 fC is 2.3% of the mux's PC limit at tt (a tenth of sg13g2_mux2_1's 21.5 fC spread). The ratios move by at most 0.0003.
+
+The ring decks keep their step. Their maximum step is a 64th of a period, the grid on which they read every figure. A run of bbl_ring with a maximum step of a 128th moved the least evaluated difference by 0.8 mV at tt and 0.5 mV at ss (sample 1 and sample 2), and one with a 32nd moved it by 3.2 mV and 2.1 mV and the converter's setup margin by 10 ps at ss, against a 1% resolution of 2.7 mV on the 270 mV limit.
+
+## Cuts in issue 16
+
+- pc_charge and pc_charge_buf run with a step of a 250th of a period instead of a 500th (section Time step). pc_charge runs six times in CI, twice in spec and twice in each of the two charge faults.
+- pc_charge ends a step after its last cycle, and the ring a sample after the last window of Z that it checks, instead of a period or more later.
+- The buffer ring (bbl_chain) and the mux ring (bbl_chain_mux) are one ring, bbl_ring, with the converter on the stage that the buffer ring gave it. The rows and their 40 samples a corner are unchanged, and the chain rows judge the buffer stages while the chain_mux rows judge the mux stage. A sample of bbl_ring costs 17.1 s against 4.1 s and 11.9 s for the two rings, so the merge saves nothing today, because the converter's nodes shorten the time steps of the whole ring. It does mean that each cell still to come adds stages to one ring, driven by the stages that are already there, instead of a ring of its own with 80 samples.
+
 ## Plan
 
-The architecture's estimates for the whole library, until a landing measures them:
+The whole library has 13 cells, the specification's list with el_fill1 and el_fill2 counted apart. The estimate below uses the unit costs above where a unit exists, and the architecture's figures where none does (characterisation and the block). It assumes that bbl_ring grows to about 20 stages with el_bbl_buf_x2, el_bbl_mux2_x2, el_bbl_mux4_x1 and el_tbuf_x2, at the cost per stage of today's ring, that el_bbl_mux2_x2 and el_bbl_mux4_x1 each get a pc_charge of 64 cycles at about the mux2's cost and twice it, and that the specification's faults come to about ten, two of them charge faults.
 
-| stage | 8 cores | 2 cores |
+| stage | core-seconds | 2 cores |
 |---|---|---|
-| tool install and unit tests | 2 min | 2 min |
-| netlist export and synthesis of 14 cells | 1 min | 2 min |
-| signoff extract | 1 min | 1 min |
-| characterisation, tt and ss | 3 min | 12 min |
-| block place, route and GDS | 3 min | 6 min |
-| signoff run, checks and benches | 5 min | 15 min |
-| signoff faults | 2 min | 7 min |
-| total | 17 min | 45 min |
+| tool install and unit tests, with the router's refusal cases | 200 | 1.7 min |
+| netlist export and synthesis of 13 cells | 150 | 1.3 min |
+| signoff drc, lvs, pex, lef, original, abutment and logic (67 core-seconds, 39 s on two cores, for today's 5 cells) | 250 | 2.1 min |
+| bbl_ring, 80 samples of about 24 s | 1950 | 16.3 min |
+| bbl_restart, pc_charge of four BBL cells, tbuf_cap, standby_leakage | 700 | 5.8 min |
+| characterisation and the arcs check, tt and ss (architecture's figure) | 1440 | 12 min |
+| block place, route and GDS (architecture's figure) | 720 | 6 min |
+| signoff faults, about ten, two of them charge faults (about 600 core-seconds today for seven) | 800 | 6.7 min |
+| total | 6210 | 52 min |
+
+The estimate leaves 8 of the 15 minutes of margin. The ring is the largest term. Characterisation will have to share run folders with the ring's extracted netlists, and the ring should be checked again for the cycles it needs once el_bbl_mux4_x1 is in it.

@@ -28,7 +28,7 @@ q is not frozen by EN. It follows every boosted value whether the output is enab
 
 ## The first circuit
 
-We first had the sense NMOS drain straight onto the latch nodes (XSET from QB to A_N, XRESET from Q to A), with the latch pull-ups in series with a PMOS gated by the same input. It worked at every corner, but a held latch loaded the evaluating driver in a way that depended on whether the value changed. With QB low, XSET connected A_N to QB through its channel once A passed a threshold, and with Q high XRESET fed A from Q. Nominally at ss, the driver of the converter evaluated 300 mV on a change and 340 mV on a repeat, and the ring's least evaluated difference fell from 346.7 mV without the converter to 299.3 mV (278.2 mV over seeds 1 to 20, seed 18). Two ways of blocking the reverse path, a diode-connected NMOS and a PMOS gated by the other latch node in series with each sense device, did not switch the latch at tt or ss. The sense inverters of the present circuit put the sense NMOS on a node that is high whenever the pair evaluates, which removes the change-dependent load. Those runs were made with copies of the netlist in a scratch folder, which were not kept.
+We first had the sense NMOS drain straight onto the latch nodes (XSET from QB to A_N, XRESET from Q to A), with the latch pull-ups in series with a PMOS gated by the same input. It worked at every corner, but a held latch loaded the evaluating driver in a way that depended on whether the value changed. With QB low, XSET connected A_N to QB through its channel once A passed a threshold, and with Q high XRESET fed A from Q. Nominally at ss, the driver of the converter evaluated 300 mV on a change and 340 mV on a repeat, and the ring's least evaluated difference fell by 47 mV, to 299.3 mV (278.2 mV over seeds 1 to 20, seed 18). Two ways of blocking the reverse path, a diode-connected NMOS and a PMOS gated by the other latch node in series with each sense device, did not switch the latch at tt or ss. The sense inverters of the present circuit put the sense NMOS on a node that is high whenever the pair evaluates, which removes the change-dependent load. Those runs were made with copies of the netlist in a scratch folder, which were not kept.
 
 ## Comparison with trip points
 
@@ -51,33 +51,33 @@ Times are from the driver's rising PC crossing half the supply. The hold column 
 | trip points | ff, -40 C | 7 of 20, at most 4 of 14 checks | -583 (15) | | | 317.5 (15) |
 | trip points | ff, 125 C | 20 of 20, at most 11 of 14 checks | -652 (15) | | | 352.9 (7) |
 
-At ff the evaluated levels of both outputs reach 0.93 to 0.96 V (max_eval_level_V in the nominal runs), both sense inverters of the trip-point latch fire during the evaluation, and the latch takes the new value half a period early or loses it. The differential latch passed every run, and it is the one drawn. Neither loads the driver measurably. With the nominal models the ring's least evaluated difference is 333.7 mV at tt and 347.8 mV at ss with the differential latch, against 333.7 mV and 346.7 mV without a converter (Sizing of el_bbl_buf_x1, section Evaluation and boost).
+At ff the evaluated levels of both outputs reach 0.93 to 0.96 V (max_eval_level_V in the nominal runs), both sense inverters of the trip-point latch fire during the evaluation, and the latch takes the new value half a period early or loses it. The differential latch passed every run, and it is the one drawn. Neither moves the driver's evaluated difference measurably. With the nominal models and the differential latch the ring's least evaluated difference stays within 1.2 mV of the ring without a converter (Sizing of el_bbl_buf_x1, section Evaluation and boost).
 
 ## Sign-off
 
-`signoff run signoff/el_cells.toml` on 2026-12-20 simulated the extracted cell in the ring of the drawn eleven-device buffer (bbl_chain) and in the restart chains (bbl_restart), with the kit's mismatch, and the tbuf_cap bench at tt and ss:
+signoff simulates the extracted cell on stage 3 of benches/bbl_ring.sp, the ring of every clocked cell (Sizing of el_bbl_buf_x1, section Ring bench), and in the restart chains of benches/bbl_restart.sp, with the kit's mismatch, and runs the tbuf_cap bench at tt and ss. The ring rows come from `signoff sim signoff/el_cells.toml bbl_ring pc_charge pc_charge_buf` on the tree of issue 16, and the others from the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`):
 
 | row | limit | result, worst with its sample |
 |---|---|---|
 | chain_z_wrong_bits, 40 samples at tt and at ss | at most 0 | 0 in every run |
-| chain_z_hold_margin | at least 0 ps | 467.7 ps (tt, sample 27) |
-| chain_z_setup_margin | at least 0 ps | 91.2 ps (ss, sample 35) |
+| chain_z_hold_margin | at least 0 ps | 452.8 ps (tt, sample 38) |
+| chain_z_setup_margin | at least 0 ps | 132.5 ps (ss, sample 19) |
 | restart_z_wrong_bits, 10 samples at tt and at ss | at most 0 | 0 in every run |
 | tbuf_zcap_ratio | at most 1 | 0.577 (ss) |
 | tbuf_cap_check | 9.9 to 10.1 fF | 10.0 fF |
 
-The same run passed drc, lvs, pex, lef, original and abutment with the other four cells, and logic at tt and ss on the vectors of signoff/el_cells.toml (set, hold, reset, output off, a value taken while the output is off, and the output on again). The converter lowers the swing of its driver in that ring (section Load on the driver).
+The full run passed drc, lvs, pex, lef, original and abutment with the other four cells, and logic at tt and ss on the vectors of signoff/el_cells.toml (set, hold, reset, output off, a value taken while the output is off, and the output on again). The converter lowers the swing of its driver in that ring (section Load on the driver).
 
 ## Load on the driver
 
-In signoff's ring on the extracted cells (the drawn eleven-device buffer and this converter), the converter's driver loses swing. At ss, sample 29 of `signoff run signoff/el_cells.toml` gave a least swing of 0.893 V against the 0.9 V of the chain_swing row, and 6 of the 80 runs fell short, all in stage 3. We ran that sample's deck again from signoff's run folder, with each stage's swing printed:
+In the four-stage ring that signoff ran until issue 16 (benches/bbl_chain.sp, on the drawn eleven-device buffer and this converter, extracted), the converter's driver lost swing. At ss, sample 29 of the full sign-off run of b62dc2d gave a least swing of 0.893 V against the 0.9 V of the chain_swing row, and 6 of the 80 runs fell short, all in stage 3. We ran that sample's deck again from signoff's run folder, with each stage's swing printed:
 
 | sample 29 at ss, extracted cells | stage 0 | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|---|
 | as in the bench | 0.997 V | 1.009 V | 1.002 V | 0.893 V |
 | the converter's inputs on VSS | 0.995 V | 1.011 V | 1.001 V | 0.992 V |
 
-Stage 3's swing depends on the data: 0.893 V on two of the four boosts of the pattern and 0.945 to 0.984 V on the others. We expect that this is the charge of SET or RESET, recharged while its input was low, going into the driver's low output when the sense NMOS fires, but we did not measure it apart. Smaller devices in the study ring at ss (XPUSH 0.5 um and the latch NMOS 0.15 um) raised the least swing from 0.994 to 1.000 V and cut the setup margin from 241 to 158 ps, so we kept the sizes. The row stands on signoff/pending with these figures.
+Stage 3's swing depends on the data: 0.893 V on two of the four boosts of the pattern and 0.945 to 0.984 V on the others. We expect that this is the charge of SET or RESET, recharged while its input was low, going into the driver's low output when the sense NMOS fires, but we did not measure it apart. Smaller devices in the study ring at ss (XPUSH 0.5 um and the latch NMOS 0.15 um) raised the least swing from 0.994 to 1.000 V and cut the setup margin from 241 to 158 ps, so we kept the sizes. In benches/bbl_ring.sp the least swing at ss is that of the stage that drives the mux's select, which is lower still (Sizing of el_bbl_buf_x1, section Ring bench).
 
 ## Hold and setup
 

@@ -44,7 +44,7 @@ Pins are at least a Via1 landing with its one-direction cover (V1.a + 2 V1.c by 
 
 ## Dual-rail cells
 
-The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (buf 4, mux2 8, mux4 16, as in Cell template, section Axis crossings and the height).
+The mirror of a dual-rail cell is found as a netlist automorphism by synth/mirror.tcl: a swap of some true and false port pairs, every output pair among them, that maps the netlist onto itself with the other ports fixed. For el_bbl_buf_x1 it swaps A and Y; for the fully connected mux2 of tests/cases/mirror it swaps D0, D1 and Y and keeps S and S_N. The mirror step then splits the devices into pairs and self-mirrored devices and chooses the side of each pair with the fewest axis crossings (Cell template, section Axis crossings and the height).
 
 The largest swap that holds is taken. A gate that is symmetric in two inputs has more than one, such as the XOR of tests/cases/mirror, where swapping A with Y and swapping B with Y both hold. The one with the fewest axis crossings is then taken (A with Y, 6 against 8), and between equal counts the one whose ports come first in the subcircuit. The synthesis log (build/mag/NAME.log) names the swap taken and the others that held.
 
@@ -64,7 +64,18 @@ The whole cell is routed at once as a two-layer channel, with the layout options
 - a via on a contact strap sits inside the strap's end and its Metal1 cover meets M1.d, which the short contact straps of the bridge do not,
 - rails that cross the other row rise on Metal2 to a via kept Mn.b/2 inside the cell edge.
 
-Nets are routed in turn, each on the first of ten candidate rows that is clear, and a net with no clear row makes the nets before it try their next rows, up to 20,000 tries.
+Nets are routed in turn, each on the first of ten candidate rows that is clear, and a net with no clear row makes the nets before it try their next rows. The search of one cell stops after 300 tries (budget in synth/route.tcl). A refused cell names the net where the search got furthest and the nets routed before it.
+
+Every try searches the candidates of the next net afresh, which takes about a tenth of a second on a cell of twenty columns. Under the limit of 20,000 tries that stood before, the synthesiser of commit 1df1579 worked 21 minutes on one core on the xor2 of tests/cases/netlist, whose search then ended after 11,298 tries without a routing. On the present column order its whole search ends after 7,690 tries and 19 minutes, at the same net and with the same nets routed as under the limit of 300. The limit was set from these runs of `tclsh tools/route_rate.tcl NETLIST ?PLAN? ?LIMIT?` under `taskset -c 2` on 2026-12-20:
+
+| case | limit | tries | router time | tries a second | result |
+|---|---|---|---|---|---|
+| el_bbl_mux2_x1 with its plan | 300 | 17 | 27.0 s | 0.63 | routed |
+| tests/cases/netlist/bbl_xor2.spice | 1000 | 1000 | 118.5 s | 8.4 | refused at the limit |
+| tests/cases/netlist/bbl_xor2.spice | 300 | 300 | 34.2 s | 8.8 | refused at the limit |
+| tests/cases/netlist/bbl_buf_gated.spice | 300 | 30 | 4.3 s | 6.9 | refused, search ended |
+
+The xor2 and the fourteen-device buffer are listed misses in signoff/pending, and tests/route.test runs both. A whole Magic run of synth/synth.tcl on one core refused the xor2 in 49.7 s and the buffer in 16.8 s, of which the column search took about 13 s each. Note that a try on a Metal3 net of a planned cell costs far more, because its gate contacts are searched in small steps. HG takes most of the 27 s of el_bbl_mux2_x1, so a planned cell that fails among its Metal3 nets can run for longer than a minute within the limit.
 
 Notes:
 - The Y and Y_N trunks lie on different rows with different neighbours. Their extracted capacitances differ by 7.7% (limit 2%), which stands as a listed miss in signoff/pending.
@@ -74,7 +85,7 @@ Notes:
 
 ## Planned cells
 
-The column search and the channel router do not reach el_bbl_mux2_x1. Its half holds seventeen columns, and eleven nets cross the axis (Y, Y_N, HG, S, S_N and the six internal nodes VE, VE0, VE1, VF, VF0 and VF1), besides PC and PC_b. Between the N and P fingers the channel holds three Metal1 trunks. A cell with a file cells/NAME.plan is therefore drawn from it. The plan is data, read by bbl::read_plan, with these keys:
+The column search and the channel router do not reach el_bbl_mux2_x1. Its half holds sixteen columns, and eleven nets besides PC and PC_b cross the axis (Cell template, section Crossings of the drawn mux2). Between the N and P fingers the channel holds three Metal1 trunks. A cell with a file cells/NAME.plan is therefore drawn from it. The plan is data, read by bbl::read_plan, with these keys:
 
 | key | meaning |
 |---|---|
@@ -83,7 +94,7 @@ The column search and the channel router do not reach el_bbl_mux2_x1. Its half h
 | rows | candidate Metal1 rows for named nets |
 | pad_floor | the lowest gate contact of a lone N column on a Metal3 net |
 
-The synthesiser checks that the plan places every finger of the half once, with its own gate and nets, mirrors the half as for any BBL cell and routes it with these additions:
+The synthesiser checks that the plan places every finger of the half once, with its own gate and nets, mirrors the half as for any BBL cell and routes it with these additions, which synth/plan_route.tcl holds:
 
 - A net on a Metal3 row reaches it from every source and drain by a Via1, a Metal2 strap and a Via2. Each gate gets a contact whose pad carries the Via1, placed over the P band for a lone N column (pad_floor) and searched in small steps to either side. A Metal2 strap shorter than Mn.d grows past its Via1 end.
 - PC and PC_b are the template's Metal2 pins on the axis. PC_b's Metal3 row lies over its pin, and PC's trunk reaches its pin on Metal2 along the axis.
@@ -107,7 +118,7 @@ Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el
 | el_bbl_mux2_x1 | 53 | 117.53 um2 | sg13g2_mux2_1 | 18.14 um2 | 41.3 s |
 | el_cvt_tbuf_x1 | 14 | 31.05 um2 | sg13g2_ebufn_2 | 18.14 um2 | 0.6 s |
 
-el_bbl_mux2_x1 holds 22 transistors in 38 fingers and takes the place of a latch and a mux. Its width comes from the seventeen columns of each half, three diffusion breaks a half and the spaces that keep the equaliser apart. Its symmetry figures are 4.8% for Y and Y_N (10.15 and 10.66 fF), 2.2% for D1 and 0.6% for D0. Its synthesis time is one Magic run with EL_BUILD in a scratch folder, most of it in routing.
+el_bbl_mux2_x1 holds 22 transistors in 38 fingers and takes the place of a latch and a mux. Its width comes from the sixteen columns of each half, three diffusion breaks a half and the spaces that keep the equaliser apart. Its wiring and symmetry figures are in Study of el_bbl_mux2_x1, section Wiring. Its synthesis time is one Magic run with EL_BUILD in a scratch folder, most of it in routing.
 
 el_cvt_tbuf_x1 holds sixteen transistors in ten columns and is drawn from its plan, cells/el_cvt_tbuf_x1.plan. On the order of the column search, also 14 sites wide, the two-layer router stops at QB (7 of 11 nets). The plan puts the output stage at the left, so that QB is the only net between it and the latch, and names each net's Metal1 rows. XSET and XRESET share no diffusion net with another NMOS and stand side by side, a diffusion break apart, so that A and A_N stay short. The narrowest orders that a search over column orders found are 13 sites wide with A and A_N at opposite ends, where both cross the output stage, and on one of them the router stops at QB too. Its synthesis time is one Magic run with EL_BUILD in a scratch folder.
 

@@ -34,9 +34,9 @@ The NWell edge leaves the N band wider than the P band because a BBL cell has tw
 
 A BBL cell is mirror symmetric about a vertical axis. Following design review R2, the devices gated by true data go to the left half and their images to the right, and a device that the mirror maps onto itself is drawn as two fingers, one each side. A net with terminals on both halves must cross the axis. Gate nets of self-mirrored devices (PC_b, S, S_N, S0, S1 and their complements) cross on poly, and PC crosses on Metal2. Every other crossing net needs its own Metal1 track at the axis.
 
-We counted the crossings from the fully connected networks of the architecture. In those networks every internal node conducts to both outputs, so the mirror maps each internal node onto itself and the node appears on both halves.
+We counted the crossings from the fully connected networks of the architecture, without the gate driver that the history study added later. In those networks every internal node conducts to both outputs, so the mirror maps each internal node onto itself and the node appears on both halves. The mirror step counts crossings by the same rule, and tests/mirror.test checks the counts below on the architecture's netlists in tests/cases/mirror. The drawn mux2 has more (section Crossings of the drawn mux2).
 
-| cell | Metal1 crossings | nets |
+| cell | Metal1 crossings, architecture's networks | nets |
 |---|---|---|
 | el_bbl_buf_x1 | 4 | Y, Y_N, VE, VF |
 | el_bbl_buf_x2 | 4 | as el_bbl_buf_x1 |
@@ -61,13 +61,13 @@ We chose 4.62 um. el_bbl_mux2_x1 is the central cell and the data-independence t
 
 Drawing el_bbl_mux2_x1 showed that the count above is too low and that the free tracks are not free:
 
-- The gate driver of the history study adds HG, and the selects cross too, because no poly bar can join two S gates across the columns between them. With Y, Y_N, VE, VE0, VE1, VF, VF0 and VF1 the mux2 has eleven crossings besides PC and PC_b.
+- The gate driver of the history study adds HG, so the rule above gives nine on the drawn netlist (the mirror step counts nine on the exported netlist), with S and S_N on poly. The selects cross on metal too, because no poly bar can join two S gates across the columns between them. With Y, Y_N, VE, VE0, VE1, VF, VF0 and VF1 the drawn mux2 therefore has eleven crossings besides PC and PC_b. They are the nets on both halves of its plan (cells/el_bbl_mux2_x1.plan) other than the rails and the clocks, which are the plan's ten Metal3 rows less PC_b and the Metal1 rows of Y and Y_N.
 - A track over the N or P fingers is free only where no source or drain contact lies under it. A trunk across the whole cell can use only the channel between the fingers, which holds three Metal1 trunks beside the gate contacts on them.
 - With the ten-column search lifted, the two-layer router on a planned order stopped at 5 of 17 nets at this height, at 7 of 17 at 13 pitches (5.46 um) and did not finish at 15 pitches within the time we gave it (Synthesiser, section Planned cells).
 
-The drawn mux2 therefore keeps the height and routes its crossings on Metal3. The channel carries Y, PC and Y_N on Metal1, and Metal3 rows 0.41 um apart carry the six internal nodes, HG, S, S_N and PC_b. A cell 4.62 um high has room for eleven such rows, and the mux2 uses ten. The cost is Metal3 blocked over the cell and the wiring capacitance of the rows on the internal nodes, which Sizing of el_bbl_buf_x1, section Mux2 layout, measures.
+The drawn mux2 therefore keeps the height and routes its crossings on Metal3. The channel carries Y, PC and Y_N on Metal1, and Metal3 rows 0.41 um apart carry the six internal nodes, HG, S, S_N and PC_b. A cell 4.62 um high has room for eleven such rows, and the mux2 uses ten. The cost is Metal3 blocked over the cell and the wiring capacitance of the rows on the internal nodes, which Study of el_bbl_mux2_x1, section Data independence, measures.
 
 Notes:
 - el_bbl_mux4_x1 does not fit on Metal1. It stays on the pending list until its frame is decided when it is drawn. The mux2's Metal3 rows are one option, and a double-height cell is the other we see.
-- Output isolation devices, which the second review proposes against the boost-phase path (doc/design_review.rst), add YE and YE_N to every BBL cell's crossings. The mux2 would then need ten, and the height would rise to 13 pitches (5.46 um). The sizing study decides on them. Because every layout is generated, a height change is one number in tech/template.tcl.
+- Output isolation devices, which the second review proposes against the boost-phase path (Design review, S1), add YE and YE_N to every BBL cell's crossings. The architecture's mux2 would then need ten, and the height would rise to 13 pitches (5.46 um). The sizing study decides on them. Because every layout is generated, a height change is one number in tech/template.tcl.
 - A mirrored pair of pins cannot sit on adjacent tracks, because the axis track lies between any two tracks that mirror onto each other. The innermost pair sits one track either side of the axis, 0.96 um apart.

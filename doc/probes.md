@@ -1,6 +1,6 @@
 # Probes for the second review
 
-These probes settle three cases of the second review before the cells exist. Case 1 runs a schematic-level netlist of el_bbl_mux2_x1 in ngspice, case 2 one of el_bbl_buf_x1, and case 3 runs two behavioural buffer models in Icarus Verilog. The netlists are written out in the decks, not exported from xschem, and every width is untuned. Nothing here is part of the build.
+These probes settle three cases of the second review before the cells exist. Case 1 runs a schematic-level netlist of el_bbl_mux2_x1 in ngspice, case 2 one of el_bbl_buf_x1, and case 3 runs two behavioural buffer models in Icarus Verilog. The decks and models are in benches/probes. Their netlists are written out in the decks, not exported from xschem, and every width is untuned. Nothing here is part of the build.
 
 ## Case 1: path from Y to Y_N through the evaluation networks during boost
 
@@ -29,7 +29,7 @@ The operating point alone is not usable for the held state. In several input cas
 Run:
 
     run=$(mktemp -d)
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit doc/probes/mux2_boost_path.cir $run
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/probes/mux2_boost_path.cir $run
     cd $run && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b mux2_boost_path.cir | grep -E 'EVALUATE|HOLD'
 
 ### Function in evaluation
@@ -41,7 +41,7 @@ With PC = 0, PC_b = 1.08 V and full-swing inputs, Y is above Y_N exactly when th
 | gated | +55 mV | -55 mV |
 | isolated | +42 mV | -42 mV |
 
-Both are well below the 200 mV target at ss. The widths are untuned and the pull-up stack is three devices deep (header, select, data), so this is expected, but the isolation devices cost a further 13 mV.
+Both are well below the evaluated-difference target (Sizing of el_bbl_buf_x1, section Offset with mismatch). The widths are untuned and the pull-up stack is three devices deep (header, select, data), so this is expected, but the isolation devices cost a further 13 mV.
 
 ### Held state
 
@@ -66,7 +66,7 @@ The isolation devices reduce every case to leakage, 0.29 to 0.30 nA from PC and 
 
 | condition | figure | result |
 |---|---|---|
-| function in evaluation, both cells | correct in 8 of 8 states, 55 mV and 42 mV | holds, margin short of 200 mV |
+| function in evaluation, both cells | correct in 8 of 8 states, 55 mV and 42 mV | holds, margin short of the target |
 | path PC to PC_b, gated cell, data between rails | 0.34 to 8.05 uA | claim holds |
 | path PC to PC_b, gated cell, full-swing data and select | 0.55 to 0.72 nA | leakage |
 | data spread over 1 ns, gated cell | 0.00005 fC (select full swing), 0.15 to 0.36 fC (select between rails) | a quarter of the 1.3 fC budget at worst |
@@ -88,7 +88,7 @@ The boost phase ends at 2 ns, half a period at 500 MHz after PC starts to rise, 
 Run:
 
     run=$(mktemp -d)
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit doc/probes/buf_restart.cir $run
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/probes/buf_restart.cir $run
     cd $run && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b buf_restart.cir | grep -E 'RESTART|CYCLE'
 
 ### Results
@@ -133,11 +133,11 @@ model_race_tb.v builds the chain P0 -> N1 -> P1 -> N2 -> P2 at 500 MHz. P0 is fe
 
 Run all rows (each run compiles in its own temporary folder):
 
-    doc/probes/model_race.sh
+    benches/probes/model_race.sh
 
 A single row, for example the register model with PC_b leading by 20 ps and delays on:
 
-    iverilog -gspecify -DSKEW=20 -o race.vvp doc/probes/model_race.v doc/probes/model_race_tb.v && vvp -n race.vvp
+    iverilog -gspecify -DSKEW=20 -o race.vvp benches/probes/model_race.v benches/probes/model_race_tb.v && vvp -n race.vvp
 
 ### Results
 
