@@ -9,6 +9,7 @@ Every cell starts as an xschem schematic in cells/. The exported netlist is the 
 The PDK must be in $PDK_ROOT (default /opt/pdk). CI installs the Debian packages tcl8.6, tcllib, make, patch and rsync. Magic, xschem, KLayout, ngspice, netgen and signoff come with the machine image and are not Debian packages.
 
     make           # builds the library under build/
+    make test      # runs the unit tests alone
     make check     # runs the unit tests, the symmetry check and the full sign-off
     make pictures  # renders every cell to build/png/
 
@@ -16,7 +17,7 @@ The PDK must be in $PDK_ROOT (default /opt/pdk). CI installs the Debian packages
 
 benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, it takes the Makefile's default. Its run folder is removed when it ends, unless KEEP_RUN=1 is set, in which case the folder's path is printed. `DUT=NETLIST` makes cycle.cir meter another netlist of the buffer, such as build/extracted/el_bbl_buf_x1.spice. benches/study/offset.sh runs the mismatch offset study over a number of seeds.
 
-`SEED=N` runs a deck with the corner's mismatch section and sample N, and `CVT=NETLIST` replaces the study copy of el_cvt_tbuf_x1, such as benches/study/cvt_trip.sp. benches/bbl_restart.sp stops chains of buffers in standby and restarts them with either clock first, and checks the converter's output against its datasheet.
+`SEED=N` runs a deck with the corner's mismatch section and sample N, and `CVT=NETLIST` replaces the study copy of el_cvt_tbuf_x1, such as benches/study/cvt_trip.sp. benches/bbl_ring.sp is signoff's ring, which carries every clocked cell under one set of mismatch samples, and benches/bbl_chain.sp and benches/bbl_chain_mux.sp are the smaller rings of the studies. benches/bbl_restart.sp stops chains of buffers in standby and restarts them with either clock first, and checks the converter's output against its datasheet.
 
 benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios.
 
@@ -30,7 +31,7 @@ benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/
 
 el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn from plans, cells/el_bbl_mux2_x1.plan and cells/el_cvt_tbuf_x1.plan, which give their column order and their Metal3 or Metal1 rows (Synthesiser, section Planned cells). The LEF of el_bbl_mux2_x1 blocks Metal3 over the cell.
 
-The table is the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`, verdict SIGNOFF OPEN). CI runs the same checks and benches with the same mismatch seeds, and its run on a clean clone of b62dc2d under `taskset -c 0,1` also ended SIGNOFF OPEN (CI budget, section Measured). The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.
+The table is the CI run of 7c49d2c on a clean clone under `taskset -c 2,3` (CI budget, section Measured), which ended SIGNOFF OPEN. The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic | bench rows |
 |---|---|---|---|---|---|---|---|
@@ -47,12 +48,14 @@ Two misses bear on what the first paragraph promises:
 
 Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
-| command | time on two cores | run |
-|---|---|---|
-| `make` | LEAD TO FILL | LEAD TO FILL |
-| `make test` | LEAD TO FILL | LEAD TO FILL |
-| `make pictures` | LEAD TO FILL | LEAD TO FILL |
-| `make check` | LEAD TO FILL | LEAD TO FILL |
+The times below are from a clean clone of 7c49d2c beside the project's parent folder, run one after the other under `taskset -c 0,1` with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE and an empty HOME, on 2026-12-20, while the CI run above used cores 2 and 3.
+
+| command | time on two cores |
+|---|---|
+| `make` | 47 s |
+| `make test` | 108 s |
+| `make pictures` | 16 s |
+| `make check` | 1362 s |
 
 The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the buffer study), Study of el_bbl_mux2_x1 (the mux2's schematic, layout, faults and ring), Converter study (el_cvt_tbuf_x1), Design review (the findings of the reviews and what covers them), CI budget and Probes for the second review. The study decks are in benches/study and the probe decks in benches/probes. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 

@@ -170,7 +170,7 @@ benches/bbl_chain.sp is the ring above, kept for the study runs of this note. si
 
 signoff/el_cells.toml holds the buffer stages to three rows at tt and ss, each over 40 mismatch samples (signoff draws them with `.option seed`): wrong_bits at most 0, min_eval_diff_mV at least the target of section Offset with mismatch, and min_swing_V at least 0.9. 40 samples cannot show a six-sigma failure. The offset study is the evidence for the target, and the rows show that the ring works with mismatch. The same signoff run holds the buffer to the pc_charge_buf rows, which are stretch rows because the specification's limit binds el_bbl_mux2_x1.
 
-signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). `signoff sim signoff/el_cells.toml bbl_ring pc_charge pc_charge_buf` on the tree of issue 16 gave:
+signoff simulates the drawn cell, which is still the eleven-device buffer (section Layout). The CI run of 7c49d2c on a clean clone (CI budget, section Measured) gave:
 
 | row | worst of 80 runs | where | runs outside the limit |
 |---|---|---|---|

@@ -4,7 +4,7 @@ CI must end within 60 minutes on a two-core machine, of which we keep 15 minutes
 
 ## Measured
 
-Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The issue 8 runs, on 2026-12-20, also cleared the environment with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE. The two-core run prefixed the command with `taskset -c 0,1`. The issue 9 runs went side by side on 2026-12-20, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so its wider column is six cores, not eight. Both include `apt-get update`, whose time varies by several seconds from run to run. The issue 10 run, on 2026-12-20, was the two-core run alone, with cores 2 to 7 running other simulations, and its signoff run took 754 s in spec and 515 s in faults. The issue 11 run, on 2026-12-20, was a fresh clone beside the project's parent folder, so the lock check ran, under `taskset -c 0,1` with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE, and with no other simulation running; its signoff run took 960 s in spec and 524 s in faults.
+Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The issue 8 runs, on 2026-12-20, also cleared the environment with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE. The two-core run prefixed the command with `taskset -c 0,1`. The issue 9 runs went side by side on 2026-12-20, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so its wider column is six cores, not eight. Both include `apt-get update`, whose time varies by several seconds from run to run. The issue 10 run, on 2026-12-20, was the two-core run alone, with cores 2 to 7 running other simulations, and its signoff run took 754 s in spec and 515 s in faults. The issue 11 run, on 2026-12-20, was a fresh clone beside the project's parent folder, so the lock check ran, under `taskset -c 0,1` with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE, and with no other simulation running; its signoff run took 960 s in spec and 524 s in faults. The issue 16 run, on 2026-12-20, was set up as the issue 11 run, under `taskset -c 2,3` while a second clean clone of the same commit ran `make`, `make test`, `make pictures` and `make check` one after the other under `taskset -c 0,1` (times in the README, section State). Its signoff run took 813 s in spec and 447 s in faults, with seven planted faults against six.
 
 | landing | cells | 8 cores | 2 cores |
 |---|---|---|---|
@@ -16,6 +16,7 @@ Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folde
 | pc_charge and pc_charge_buf, bbl_chain with 40 mismatch samples at tt and ss, el_bbl_mux2_x1 schematic (issue 9) | 3 drawn, 1 schematic | 277 s on 6 cores | 399 s |
 | el_bbl_mux2_x1 drawn, bbl_chain_mux with 40 mismatch samples at tt and ss, five more planted faults (issue 10) | 4 | not run | 1340 s |
 | el_cvt_tbuf_x1 drawn, the converter on bbl_chain, bbl_restart with 10 mismatch samples at tt and ss, tbuf_cap, tests/converter.test (issue 11) | 5 | not run | 1572 s |
+| one ring for every clocked cell, pc_charge at a 250th of a period, router cases with refusals, stale_lef fault (issue 16, 7c49d2c) | 5 | not run | 1427 s |
 
 Stages of the first two-core run, timed one by one in the same clone with `taskset -c 0,1`:
 
@@ -68,6 +69,8 @@ The ring decks keep their step. Their maximum step is a 64th of a period, the gr
 - pc_charge and pc_charge_buf run with a step of a 250th of a period instead of a 500th (section Time step). pc_charge runs six times in CI, twice in spec and twice in each of the two charge faults.
 - pc_charge ends a step after its last cycle, and the ring a sample after the last window of Z that it checks, instead of a period or more later.
 - The buffer ring (bbl_chain) and the mux ring (bbl_chain_mux) are one ring, bbl_ring, with the converter on the stage that the buffer ring gave it. The rows and their 40 samples a corner are unchanged, and the chain rows judge the buffer stages while the chain_mux rows judge the mux stage. A sample of bbl_ring costs 17.1 s against 4.1 s and 11.9 s for the two rings, so the merge saves nothing today, because the converter's nodes shorten the time steps of the whole ring. It does mean that each cell still to come adds stages to one ring, driven by the stages that are already there, instead of a ring of its own with 80 samples.
+
+The CI run of 7c49d2c took 1427 s on two cores, against 1572 s for b62dc2d and 1778 s for 1df1579, which changed only this note. spec took 813 s against 960 s, and faults 447 s against 524 s with the stale_lef fault added. The unit tests grew from 39 s to 108 s (`make test` on two cores), mostly for the router's refusal of bbl_xor2 and bbl_buf_gated (Synthesiser, section Routing).
 
 ## Plan
 

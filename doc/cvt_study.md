@@ -55,7 +55,7 @@ At ff the evaluated levels of both outputs reach 0.93 to 0.96 V (max_eval_level_
 
 ## Sign-off
 
-signoff simulates the extracted cell on stage 3 of benches/bbl_ring.sp, the ring of every clocked cell (Sizing of el_bbl_buf_x1, section Ring bench), and in the restart chains of benches/bbl_restart.sp, with the kit's mismatch, and runs the tbuf_cap bench at tt and ss. The ring rows come from `signoff sim signoff/el_cells.toml bbl_ring pc_charge pc_charge_buf` on the tree of issue 16, and the others from the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`):
+signoff simulates the extracted cell on stage 3 of benches/bbl_ring.sp, the ring of every clocked cell (Sizing of el_bbl_buf_x1, section Ring bench), and in the restart chains of benches/bbl_restart.sp, with the kit's mismatch, and runs the tbuf_cap bench at tt and ss. The ring rows come from the CI run of 7c49d2c on a clean clone (CI budget, section Measured), and the others from the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`):
 
 | row | limit | result, worst with its sample |
 |---|---|---|

@@ -73,11 +73,11 @@ The internal nodes carry 5 to 12 fF each, because each has a Metal3 row from its
 
 ## Data independence
 
-pc_charge on the extracted mux, every one of the 64 transitions, in the full sign-off run of b62dc2d (`signoff run signoff/el_cells.toml`). The mean charge per cycle of the three supplies together is 104.1 fC at tt and 85.3 fC at ss.
+pc_charge on the extracted mux, every one of the 64 transitions, in the CI run of 7c49d2c on a clean clone (CI budget, section Measured), with a step of a 250th of a period. The mean charge per cycle of the three supplies together is 104.1 fC at tt and 85.3 fC at ss. The full sign-off run of b62dc2d, with a step of a 500th, gave the same spreads within 0.011 fC and the same ratios within 0.0004 (CI budget, section Time step).
 
 | corner | PC (fC) | PC_b (fC) | VDD (fC) | sum (fC) | sg13g2_mux2_1 (fC) | ratios PC, PC_b, VDD, sum |
 |---|---|---|---|---|---|---|
-| tt | 3.20 | 6.74 | 8.47 | 14.59 | 21.52 | 0.149, 0.313, 0.393, 0.678 |
+| tt | 3.20 | 6.74 | 8.47 | 14.59 | 21.53 | 0.149, 0.313, 0.394, 0.678 |
 | ss | 6.01 | 4.99 | 4.34 | 12.83 | 19.25 | 0.312, 0.259, 0.226, 0.667 |
 
 Against the schematic every row is two to four times worse. To see where the spread comes from, we ran the tt deck again in copies of the run folder of the mux2 landing's `signoff run signoff/el_cells.toml --only spec,logic -v`, with parts of the mux's extracted capacitance removed and once with GATEP set back. That run gave the same spreads as the full run above within 0.01 fC. The post is `SIGNOFF_DIR=FOLDER tclsh benches/pc_charge_post.tcl el_bbl_mux2_x1`.
@@ -146,7 +146,7 @@ The mismatch runs below used a temporary copy of run.sh (not kept) with the sect
 
 ### Drawn mux
 
-signoff holds the mux stage of benches/bbl_ring.sp to the rows chain_mux_wrong_bits, chain_mux_eval_diff and chain_mux_swing, with the limits and samples of the buffer stages. `signoff sim signoff/el_cells.toml bbl_ring pc_charge pc_charge_buf` on the tree of issue 16 simulated the extracted mux, the extracted eleven-device buffer and the extracted converter, 40 mismatch samples a corner:
+signoff holds the mux stage of benches/bbl_ring.sp to the rows chain_mux_wrong_bits, chain_mux_eval_diff and chain_mux_swing, with the limits and samples of the buffer stages. The CI run of 7c49d2c on a clean clone (CI budget, section Measured) simulated the extracted mux, the extracted eleven-device buffer and the extracted converter, 40 mismatch samples a corner:
 
 | row | worst of 80 runs | where | runs outside the limit |
 |---|---|---|---|
