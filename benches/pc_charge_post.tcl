@@ -19,6 +19,29 @@ proc pc_charge_post::output {cell state} {
     }
 }
 
+# 1 if the data inputs of the state are equal, 0 if not, and empty for a
+# cell with a single data input
+proc pc_charge_post::orbit {cell state} {
+    switch -- $cell {
+        el_bbl_mux2_x1 {
+            expr {($state & 1) == (($state >> 1) & 1)}
+        }
+        el_bbl_buf_x1 {
+            return ""
+        }
+        default {
+            error "no input orbits known for $cell"
+        }
+    }
+}
+
+proc pc_charge_post::charge {row name} {
+    if {$name eq "supply"} {
+        return [expr {[dict get $row pc] + [dict get $row pcb] + [dict get $row vdd]}]
+    }
+    dict get $row $name
+}
+
 # CHARGE LINES
 # Returns a list of rows, each a dict keyed by the column names, in cycle
 # order. Any line or set of lines that cannot be a whole measurement is an
@@ -131,11 +154,7 @@ proc pc_charge_post::figures {rows} {
         set greatest {}
         set sum 0.0
         foreach row $rows {
-            if {$name eq "supply"} {
-                set value [expr {[dict get $row pc] + [dict get $row pcb] + [dict get $row vdd]}]
-            } else {
-                set value [dict get $row $name]
-            }
+            set value [charge $row $name]
             set where "[dict get $row previous] -> [dict get $row current]"
             if {$least eq "" || $value < [lindex $least 0]} {
                 set least [list $value $where]
@@ -160,6 +179,79 @@ proc pc_charge_post::figures {rows} {
     list $figures $extremes
 }
 
+# DECOMPOSITION
+# Returns the terms that a spread can come from, per supply, as a dict of
+# figures in the order they are printed.
+proc pc_charge_post::terms {rows cell} {
+    variable inputs
+    if {![dict exists $inputs $cell]} {
+        error "no input count known for $cell"
+    }
+    set states [expr {1 << [dict get $inputs $cell]}]
+    set history [expr {[orbit $cell 0] ne ""}]
+
+    # CLASSES OF CYCLES
+    set classes {}
+    foreach row $rows {
+        set previous [dict get $row previous]
+        set current [dict get $row current]
+        if {[output $cell $previous] != [output $cell $current]} {
+            set step "output changes"
+        } else {
+            set step "output repeats"
+        }
+        dict lappend classes $step $row
+        dict lappend classes "current state $current" $row
+        dict lappend classes "previous state $previous" $row
+        if {$history} {
+            set relation [expr {[orbit $cell $previous] ? "=" : "!="}]
+            dict lappend classes "$step after D0 $relation D1" $row
+        }
+    }
+
+    # TERMS PER SUPPLY
+    set terms {}
+    foreach name {pc pcb vdd supply} {
+        dict set terms ${name}_change_minus_repeat_fc [expr {
+            [mean $classes "output changes" $name] - [mean $classes "output repeats" $name]
+        }]
+        foreach side {current previous} {
+            set means {}
+            for {set state 0} {$state < $states} {incr state} {
+                lappend means [mean $classes "$side state $state" $name]
+            }
+            set means [lsort -real $means]
+            dict set terms ${name}_${side}_range_fc [expr {[lindex $means end] - [lindex $means 0]}]
+        }
+        if {!$history} {
+            continue
+        }
+        foreach step {change repeat} {
+            set $step [expr {
+                [mean $classes "output ${step}s after D0 = D1" $name] - [mean $classes "output ${step}s after D0 != D1" $name]
+            }]
+            dict set terms ${name}_history_${step}_fc [set $step]
+        }
+        # A tie in magnitude keeps the change term.
+        dict set terms ${name}_history_fc [expr {abs($repeat) > abs($change) ? $repeat : $change}]
+    }
+    return $terms
+}
+
+# Mean charge of one class of cycles. An empty class has no mean, and is not
+# taken as zero.
+proc pc_charge_post::mean {classes class name} {
+    if {![dict exists $classes $class]} {
+        error "no cycles in class \"$class\""
+    }
+    set rows [dict get $classes $class]
+    set sum 0.0
+    foreach row $rows {
+        set sum [expr {$sum + [charge $row $name]}]
+    }
+    expr {$sum / [llength $rows]}
+}
+
 proc pc_charge_post::main {arguments} {
     if {[llength $arguments] ni {1 2}} {
         error "usage: tclsh benches/pc_charge_post.tcl CELL ?LOG?"
@@ -177,6 +269,7 @@ proc pc_charge_post::main {arguments} {
 
     set rows [parse $text $cell]
     lassign [figures $rows] figures extremes
+    set terms [terms $rows $cell]
     puts "$cell, [llength $rows] transitions from $log"
     dict for {name text} $extremes {
         puts "  $name: $text"
@@ -189,6 +282,9 @@ proc pc_charge_post::main {arguments} {
     }
     foreach name {pc pcb vdd supply kit} {
         puts "${name}_mean_fc = [format %.6g [dict get $figures ${name}_mean_fc]]"
+    }
+    dict for {name value} $terms {
+        puts "$name = [format %.6g $value]"
     }
 }
 

@@ -208,3 +208,103 @@ The gate driver of the header and footer (GATEP and GATEN, Sizing of el_bbl_buf_
 
 What held up under the reviewer's runs: the spreads at tt (0.58 fC for the sum), at ss, 125 C and at ff, both temperatures, all at most 0.81 fC; the change-or-repeat gap in VDD at tt falling from 2.17 to 0.35 fC; HG at 0.034 V in standby at ss; standby leakage with a held input of 0.92 nA at ss against 0.84 nA without the change; 1 fF on HG moving the worst spread by at most 0.11 fC; and with three mismatch seeds at ss and 1 fF on HG an evaluated difference of 300 to 333 mV. The reviewer also noted that the first probe drove the buffer from stages without the change. The study tables now drive it from stages that carry it.
 
+
+Review of the select-exchange change
+------------------------------------
+
+The drawn mux2 missed every charge row, and the plan was changed to require symmetry under every automorphism of a cell's netlist. One reviewer reran the probe's decks at tt and ss. The plan's record numbers these findings S1 to S5 (Design review of the architecture, section Review of the select-exchange change). They are X1 to X5 here, because S1 to S4 name the second review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 24 16 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - in the product
+     - covered by
+   * - X1
+     - Padding the extracted mux with capacitance to VSS so that every net matches its image's total makes tools/symmetry.tcl report SYMMETRY PASS, while S still couples 4.31 fF to HG against 0.02 fF for S_N, and pc_charge gives 15.2 fC at tt.
+     - serious
+     - The symmetry check compares every coupling with a moved net with its image under every automorphism, within 0.1 fF, beside the 2% on totals. The padded netlist is a case that must fail.
+     - No. tools/symmetry.tcl still compares totals only.
+     - Nothing yet. It is the next issue's (the compact mux2 layout).
+   * - X2
+     - The mirror and the select exchange leave the D0 = D1 and D0 != D1 orbits apart. On the netlist with every capacitance averaged over both, the repeat cycles alone spread 3.7 fC (sum) at tt, and a previous D0 = D1 lowers the next VDD charge by 1.3 fC.
+     - serious
+     - The decomposition reports the internal nodes' history with the output change held fixed. Its answer is in the circuit or in much shorter internal nodes.
+     - Partly. benches/pc_charge_post.tcl prints the history figures in every sign-off run. No circuit was adopted (Study of el_bbl_mux2_x1, section History independence), and the layout is unchanged.
+     - tests/pc_charge.test (hand check on synthetic lines). The pc_charge rows stay on signoff/pending.
+   * - X3
+     - At ss the Hamming-distance term of the drawn mux is 3.57 fC in PC and 2.14 fC in VDD, and PC's spread is the specification's own row.
+     - serious
+     - Every decision is made per supply at tt and ss.
+     - Yes for the study. Every candidate of the circuit study was judged per supply at tt and ss.
+     - Study of el_bbl_mux2_x1, section History independence, and the decomposition figures of every sign-off run.
+   * - X4
+     - A single-height cell keeps only the vertical reflection, so the select exchange of the mux2 cannot be geometric.
+     - serious
+     - The mirror stays geometric, the other automorphisms are matched to the X1 limit, and the frame is decided with figures.
+     - No.
+     - Nothing yet. It is the next issue's.
+   * - X5
+     - tools/pairs.tcl finds only swaps that include the outputs, so the select exchange of the mux2 is never judged.
+     - serious
+     - One automorphism search for the synthesiser and the check, with drain and source interchangeable and device sizes as colours.
+     - No. benches/study/average.tcl takes the two symmetries of the mux as given swaps.
+     - Nothing yet. It is the next issue's.
+
+Review of the reset proposal
+----------------------------
+
+The circuit study of the mux2 (Study of el_bbl_mux2_x1, section History independence) proposed a reset of both outputs to VSS late in the recover: RGP (2 um, from PC_b, gate HG) and RGN (0.3 um, gate HG) drive RG, RESET and RESET_N (2 um each) pull Y and Y_N to VSS, and GATEP is 0.40 um long instead of 0.13 um. It is candidate C of that section. One reviewer who had no part in it got the specification, the plan and the proposal, and ran the study's benches (benches/study/charge.tcl, ring.tcl and mux_standby.cir) on the extracted cell of 36ac669 with the devices added. The reviewer added two 0 V current sensors to the proposal's netlist, and with them the tt, ss and averaged runs gave the same figures as the study's runs. Times are from the PC trough, and the header is taken to open when HG is 0.3 V above VE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 24 16 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - in the product
+     - covered by
+   * - T1
+     - The reset never ends before the header opens. RG falls only once HG is within about a PMOS threshold of PC_b, because RGP holds it up against RGN, while the header conducts once HG is above VE by an NMOS threshold. The longer GATEP delays both. The header opens at -121 to -93 ps and RG falls below 0.3 V at +103 to +161 ps at tt, an overlap of 207 to 273 ps (334 to 458 ps at ss), and the reset pair carries 9.7 to 12.5 fC a cycle after the header opens at tt.
+     - serious
+     - None while RG is driven from HG. The header gate would have to rise only after RG falls, or at a clock level. The study tried both (candidates D and H) and neither let the reset finish.
+     - Not applicable. The proposal was not adopted.
+     - Study of el_bbl_mux2_x1, section History independence, candidates C, D and H.
+   * - T2
+     - The low change-minus-repeat terms depend on that overlap, and at ss it eats the evaluation. In the mux ring with mismatch at ss the evaluated difference is 128.7 mV (sample 39, limit 270 mV, cell as drawn 278.5 mV) and the swing 0.839 V (sample 17, limit 0.9 V), and 83.1 mV and 0.757 V with 1 fF more on HG and on RG. Shortening the overlap brings the leak back (RGN at 2 um: VDD change-minus-repeat 0.63 fC at tt and 0.96 fC at ss).
+     - serious
+     - None found. The target of the study and the ring's row need the overlap to move in opposite directions.
+     - Not applicable. The proposal was not adopted, and this is the main reason.
+     - The study's ring run of candidate C, all 40 samples at tt and ss.
+   * - T3
+     - The internal-node term moves into the current state. On the averaged netlist at tt the sum's current-state range rises from 0.22 to 1.92 fC while the history falls from -1.41 to 0.31 fC, so the averaged netlist misses the sum (3.35 fC at tt, 4.48 fC at ss), PC_b and, at ss, PC rows. Removing the couplings between the internal nodes lowered the term; padding each internal node with 2 fF to VSS did not.
+     - serious
+     - Nothing in the reset fixes it. The couplings between VE0, VE1, VF0 and VF1 cross the two orbits, which no automorphism joins, so they need a matching limit of their own in the next layout.
+     - No.
+     - Study of el_bbl_mux2_x1, section History independence, What is left (the same netlist without the internal nodes' wiring meets all four rows at tt).
+   * - T4
+     - The PC_b history is above the 0.5 fC target: 0.57 fC at tt, 0.57 fC with 1 fF more on HG and RG, 0.62 fC on the averaged netlist. At ff and 125 C the change-minus-repeat term stays in PC_b at -2.03 fC (cell as drawn -2.40 fC).
+     - moderate
+     - None shown.
+     - No. The decomposition prints the PC_b history of the drawn cell in every sign-off run.
+     - signoff/pending, study:el_bbl_mux2_x1:history.
+   * - T5
+     - S couples 4.31 fF into HG and S_N 0.02 fF, and the reset's end follows HG. S = 1 ends the reset earlier than S = 0 by 56 ps at tt, 95 ps at ss and 101 ps at ss and -40 C, where the sum spread rises to 13.58 fC (cell as drawn 11.36 fC).
+     - moderate
+     - The S to HG matching of the next layout also bounds any reset, and RG joins the matched nets.
+     - No.
+     - Nothing yet. It is the next issue's (X1).
+   * - T6
+     - Charge cost. The mean charge per cycle rises from 104.1 to 157.6 fC at tt, 85.3 to 130.3 fC at ss, 83.5 to 124.3 fC at ss and -40 C and 129.3 to 194.1 fC at ff and 125 C. At tt the reset pair sends 59 to 64 fC a cycle into VSS.
+     - moderate
+     - Ending the overlap removes the through current (about 11 fC at tt). The rest is the old high output's charge, which any reset to VSS throws away.
+     - Not applicable.
+     - Study of el_bbl_mux2_x1, section History independence, Outcome.
+
+What held up under the reviewer's runs: no reset pulse during the boost at tt (RG at or below 0 V); the VDD change-minus-repeat term at 0.35 fC at tt and 0.47 fC at ss, and 0.32 and 0.43 fC with 1 fF more on HG and RG, against 5.02 and 2.14 fC for the cell as drawn; PC's at ss from 3.57 to -0.07 fC; the reset at 250 MHz (tt), where RG peaks at 1.08 to 1.12 V and the VDD term is 0.07 fC; RG defined in standby (0.6 mV at tt, 15 mV at ff and 125 C), with a worst-state VDD current of 11.3 pA at tt and 10.7 nA at ff and 125 C against 9.4 pA and 7.4 nA; and no wrong bit in the ring. The reviewer did not run all 40 ring samples (the study did), a restart after standby, a time-step check on the new circuit, mismatch in pc_charge, or ss at -40 C and ff at 125 C with 1 fF more on HG and RG. The proposal was not adopted (T1, T2). Candidate G of the study, which came after this review and was not reviewed, keeps the evaluated difference but fails at ff and 125 C.

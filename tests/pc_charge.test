@@ -145,7 +145,7 @@ test pc_charge-3.5 {the script reads run.log in SIGNOFF_DIR and prints figures} 
 } -cleanup {
     unset env(SIGNOFF_DIR)
     removeDirectory signoff_dir
-} -result {0 {{spread_ratio = 0.037037} {pcb_ratio = 0.296296} {vdd_ratio = 0.37037} {supply_spread_ratio = 0.22963} {pc_spread_fc = 0.5} {pcb_spread_fc = 4} {vdd_spread_fc = 5} {supply_spread_fc = 3.1} {kit_spread_fc = 13.5} {pc_mean_fc = 19.2} {pcb_mean_fc = 19.625} {vdd_mean_fc = 9} {supply_mean_fc = 47.825} {kit_mean_fc = 6.125}}}
+} -result {0 {{spread_ratio = 0.037037} {pcb_ratio = 0.296296} {vdd_ratio = 0.37037} {supply_spread_ratio = 0.22963} {pc_spread_fc = 0.5} {pcb_spread_fc = 4} {vdd_spread_fc = 5} {supply_spread_fc = 3.1} {kit_spread_fc = 13.5} {pc_mean_fc = 19.2} {pcb_mean_fc = 19.625} {vdd_mean_fc = 9} {supply_mean_fc = 47.825} {kit_mean_fc = 6.125} {pc_change_minus_repeat_fc = 0.2} {pc_current_range_fc = 0.3} {pc_previous_range_fc = 0.1} {pcb_change_minus_repeat_fc = -2.75} {pcb_current_range_fc = 0.75} {pcb_previous_range_fc = 1.25} {vdd_change_minus_repeat_fc = 4.5} {vdd_current_range_fc = 0.5} {vdd_previous_range_fc = 0} {supply_change_minus_repeat_fc = 1.95} {supply_current_range_fc = 0.55} {supply_previous_range_fc = 1.15}}}
 
 # POST SCRIPT, FAILURES
 # Each case must make the script exit 1 with its message and print no figure.
@@ -221,6 +221,132 @@ test pc_charge-4.16 {a log without charge lines} -setup {
 } -cleanup {
     removeFile empty.out
 } -result {1 {pc_charge_post: 64 of 64 transitions missing: 0 -> 0, 0 -> 1, 0 -> 2, 0 -> 3, 0 -> 4, 0 -> 5, 0 -> 6, 0 -> 7}}
+
+# DECOMPOSITION
+# A mux log made of known terms. Each supply has a base charge and the terms
+# {a b c d}, added when the output changes (a), when the current state has S
+# set (b), when the previous state has D0 = D1 (c), and when both the first
+# and the third hold (d).
+proc synthetic {terms} {
+    set states [pc_charge::states 3]
+    lassign [pc_charge::cycles $states] first last
+    set lines {}
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        set previous [lindex $states [expr {$cycle - 2}]]
+        set current [lindex $states [expr {$cycle - 1}]]
+        set outputs {}
+        foreach state [list $previous $current] {
+            lassign [list [expr {$state & 1}] [expr {$state >> 1 & 1}] [expr {$state >> 2}]] d0 d1 select
+            lappend outputs [expr {$select ? $d1 : $d0}]
+        }
+        set change [expr {[lindex $outputs 0] != [lindex $outputs 1]}]
+        set select [expr {$current >> 2}]
+        set equal [expr {($previous & 1) == ($previous >> 1 & 1)}]
+        set line "CHARGE $cycle $previous $current"
+        foreach name {pc pcb vdd} {
+            lassign [dict get $terms $name] base a b c d
+            append line " [expr {$base + $a * $change + $b * $select + $c * $equal + $d * $change * $equal}]"
+        }
+        if {[lindex $outputs 1]} {
+            append line " [expr {10 + $current}] 0.98 1.0"
+        } else {
+            append line " [expr {10 + $current}] -0.98 0.0001"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# pc history terms, change then repeat, and the one picked, with no other
+# term in any supply
+proc history {c d} {
+    set rows [pc_charge_post::parse [synthetic [list pc [list 40 0 0 $c $d] pcb {35 0 0 0 0} vdd {10 0 0 0 0}]] el_bbl_mux2_x1]
+    set terms [pc_charge_post::terms $rows el_bbl_mux2_x1]
+    lmap name {pc_history_change_fc pc_history_repeat_fc pc_history_fc} {
+        format %.6g [dict get $terms $name]
+    }
+}
+
+proc decomposition {output} {
+    regexp -all -line -inline {^\w+_(?:change_minus_repeat|range|history\w*)_fc = \S+$} $output
+}
+
+# Over the 64 transitions every state is current 8 times and previous 8
+# times. The output changes in 32 cycles. Among the change cycles and among
+# the repeat cycles alike, half start from D0 = D1 and half end with S set,
+# and every current state is reached from D0 = D1 with a change in 2 of its 8
+# cycles. So
+#   change minus repeat  a + d/2
+#   current range        |b|
+#   previous range       |c + d/2|
+#   history, change      c + d
+#   history, repeat      c
+# pc     3     2     1     0.5   3.25  2     1.25  1.5   1     pick 1.5
+# pcb    0.5  -1    -2     1.5   1.25  1     1.25 -0.5  -2     pick -2
+# vdd    5     0.25  0.5  -2.5   3.75  0.25  0.75 -2     0.5   pick -2
+# supply 8.5   1.25 -0.5  -0.5   8.25  1.25  0.75 -1    -0.5   pick -1
+test pc_charge-7.1 {decomposition of a mux log made of known terms, by hand} -setup {
+    set log [makeFile [synthetic {pc {40 3 2 1 0.5} pcb {35 0.5 -1 -2 1.5} vdd {10 5 0.25 0.5 -2.5}}] synthetic.out]
+} -body {
+    lassign [run $post el_bbl_mux2_x1 $log] status output
+    list $status [decomposition $output]
+} -cleanup {
+    removeFile synthetic.out
+} -result {0 {{pc_change_minus_repeat_fc = 3.25} {pc_current_range_fc = 2} {pc_previous_range_fc = 1.25} {pc_history_change_fc = 1.5} {pc_history_repeat_fc = 1} {pc_history_fc = 1.5} {pcb_change_minus_repeat_fc = 1.25} {pcb_current_range_fc = 1} {pcb_previous_range_fc = 1.25} {pcb_history_change_fc = -0.5} {pcb_history_repeat_fc = -2} {pcb_history_fc = -2} {vdd_change_minus_repeat_fc = 3.75} {vdd_current_range_fc = 0.25} {vdd_previous_range_fc = 0.75} {vdd_history_change_fc = -2} {vdd_history_repeat_fc = 0.5} {vdd_history_fc = -2} {supply_change_minus_repeat_fc = 8.25} {supply_current_range_fc = 1.25} {supply_previous_range_fc = 0.75} {supply_history_change_fc = -1} {supply_history_repeat_fc = -0.5} {supply_history_fc = -1}}}
+
+test pc_charge-7.2 {history: the change term larger, positive then negative} -body {
+    list [history 1 0.5] [history 0.5 -2]
+} -result {{1.5 1 1.5} {-1.5 0.5 -1.5}}
+
+test pc_charge-7.3 {history: the repeat term larger, negative then positive} -body {
+    list [history -2 1.5] [history 2 -1.5]
+} -result {{-0.5 -2 -2} {0.5 2 2}}
+
+test pc_charge-7.4 {history: equal magnitudes of opposite sign keep the change term} -body {
+    history 1 -2
+} -result {-1 1 -1}
+
+# buf_plain: pc changes 19.5 and 19.1, repeats 19.0 and 19.2, current 0 at
+# 19.0 and 19.1, previous 0 at 19.0 and 19.5, and likewise for the others
+test pc_charge-7.5 {a buffer log gives the general terms and no history} -body {
+    decomposition [lindex [run $post el_bbl_buf_x1 [case buf_plain.out]] 1]
+} -result {{pc_change_minus_repeat_fc = 0.2} {pc_current_range_fc = 0.3} {pc_previous_range_fc = 0.1} {pcb_change_minus_repeat_fc = -2.75} {pcb_current_range_fc = 0.75} {pcb_previous_range_fc = 1.25} {vdd_change_minus_repeat_fc = 4.5} {vdd_current_range_fc = 0.5} {vdd_previous_range_fc = 0} {supply_change_minus_repeat_fc = 1.95} {supply_current_range_fc = 0.55} {supply_previous_range_fc = 1.15}}
+
+# rows of buf_plain for the given transitions
+proc buffer_rows {args} {
+    set rows [pc_charge_post::parse [slurp [case buf_plain.out]] el_bbl_buf_x1]
+    lmap row $rows {
+        if {"[dict get $row previous] [dict get $row current]" ni $args} {
+            continue
+        }
+        set row
+    }
+}
+
+test pc_charge-7.6 {no cycle in which the output changes} -body {
+    pc_charge_post::terms [buffer_rows {0 0} {1 1}] el_bbl_buf_x1
+} -returnCodes error -result {no cycles in class "output changes"}
+
+test pc_charge-7.7 {no cycle that ends in a state} -body {
+    pc_charge_post::terms [buffer_rows {0 1} {1 1}] el_bbl_buf_x1
+} -returnCodes error -result {no cycles in class "current state 0"}
+
+test pc_charge-7.8 {no change cycle that starts from D0 = D1} -body {
+    set rows [pc_charge_post::parse [synthetic {pc {40 0 0 0 0} pcb {35 0 0 0 0} vdd {10 0 0 0 0}}] el_bbl_mux2_x1]
+    set rows [lmap row $rows {
+        set previous [dict get $row previous]
+        set current [dict get $row current]
+        if {$previous in {0 3 4 7} && [pc_charge_post::output el_bbl_mux2_x1 $previous] != [pc_charge_post::output el_bbl_mux2_x1 $current]} {
+            continue
+        }
+        set row
+    }]
+    list [llength $rows] [catch {pc_charge_post::terms $rows el_bbl_mux2_x1} message] $message
+} -result {48 1 {no cycles in class "output changes after D0 = D1"}}
+
+test pc_charge-7.9 {a cell that is neither the mux nor the buffer} -body {
+    list [catch {pc_charge_post::terms {} nokit_mux2} message] $message [catch {pc_charge_post::orbit nokit_mux2 0} message] $message
+} -result {1 {no input count known for nokit_mux2} 1 {no input orbits known for nokit_mux2}}
 
 # CHARGE CHECK, COMPARISON
 test pc_charge-5.1 {just inside 1% either way} -body {

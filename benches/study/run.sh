@@ -56,6 +56,13 @@ dut=${DUT:-$study/el_bbl_buf_x1.sp}
 sed -E 's/^\.subckt[[:space:]]+el_bbl_buf_x1[[:space:]]/.subckt el_bbl_buf_x1_dut /I' "$dut" > "$run/study/dut.sp"
 grep -qi '^\.subckt el_bbl_buf_x1_dut ' "$run/study/dut.sp" || { echo "$dut holds no subcircuit el_bbl_buf_x1" >&2; exit 2; }
 
+# MUX UNDER TEST
+# mux_standby.cir includes study/mux.sp, which MUX names (default the study copy).
+mux=${MUX:-$study/el_bbl_mux2_x1.sp}
+[ -f "$mux" ] || { echo "no netlist $mux" >&2; exit 2; }
+grep -qi '^\.subckt el_bbl_mux2_x1 ' "$mux" || { echo "$mux holds no subcircuit el_bbl_mux2_x1" >&2; exit 2; }
+cp "$mux" "$run/study/mux.sp"
+
 # CONVERTER UNDER TEST
 # CVT names another netlist of el_cvt_tbuf_x1, such as a study variant.
 if [ -n "${CVT:-}" ]; then

@@ -1,13 +1,25 @@
 # usage: tclsh benches/study/variant.tcl NETLIST equaliser|delay|driver > OUT
+#        tclsh benches/study/variant.tcl NETLIST MODE+MODE... ?NAME=VALUE ...? > OUT
+# The second form is for el_bbl_mux2_x1, with modes reset, link, internal,
+# nequaliser and noequaliser.
+
+set file [open [lindex $argv 0]]
+set text [read $file]
+close $file
+if {[regexp -nocase {\n\.subckt el_bbl_mux2_x1 } "\n$text"]} {
+    source [file join [file dirname [file normalize [info script]]] mux_variant.tcl]
+    if {[catch {puts [mux_variant::apply $text [lindex $argv 1] [lrange $argv 2 end]]} message]} {
+        puts stderr "variant: $message"
+        exit 1
+    }
+    exit 0
+}
 
 lassign $argv path mode
 if {[llength $argv] != 2 || $mode ni {equaliser delay driver}} {
     puts stderr "usage: tclsh variant.tcl NETLIST equaliser|delay|driver"
     exit 2
 }
-set file [open $path]
-set text [read $file]
-close $file
 
 # HEADER AND FOOTER GATES
 # In the extracted netlist each finger is a device of its own, so every

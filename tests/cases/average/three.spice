@@ -1,0 +1,3 @@
+.subckt three A B C
+C1 A B 6f
+.ends three

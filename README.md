@@ -19,7 +19,7 @@ benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, 
 
 `SEED=N` runs a deck with the corner's mismatch section and sample N, and `CVT=NETLIST` replaces the study copy of el_cvt_tbuf_x1, such as benches/study/cvt_trip.sp. benches/bbl_ring.sp is signoff's ring, which carries every clocked cell under one set of mismatch samples, and benches/bbl_chain.sp and benches/bbl_chain_mux.sp are the smaller rings of the studies. benches/bbl_restart.sp stops chains of buffers in standby and restarts them with either clock first, and checks the converter's output against its datasheet.
 
-benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios.
+benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios and, for each supply, the output change-minus-repeat term, the ranges of the current-state and previous-state means and, for the mux, the internal nodes' history (Study of el_bbl_mux2_x1, section History independence).
 
 ## Looking at a cell
 
@@ -44,7 +44,7 @@ The table is the CI run of 7c49d2c on a clean clone under `taskset -c 2,3` (CI b
 Two misses bear on what the first paragraph promises:
 
 - The drawn el_bbl_buf_x1 is the eleven-device cell. The sized design has fourteen devices, with an equaliser and a gate driver for the header and footer against the history leak, and the synthesiser does not route it yet (Sizing of el_bbl_buf_x1, section Layout). Every figure of the drawn buffer is for the eleven-device cell.
-- el_bbl_mux2_x1 misses all four data-independence rows on its extracted netlist at tt and ss. The worst is the sum of the three supplies at tt, whose spread is 0.678 of sg13g2_mux2_1's against the specification's 0.1 (Study of el_bbl_mux2_x1, section Data independence).
+- el_bbl_mux2_x1 misses all four data-independence rows on its extracted netlist at tt and ss. The worst is the sum of the three supplies at tt, whose spread is 0.678 of sg13g2_mux2_1's against the specification's 0.1 (Study of el_bbl_mux2_x1, section Data independence). A circuit study tried resets of the outputs that remove the output's Hamming distance from the charge, and adopted none, because each cost the evaluated difference at ss, the ff corner or half again the charge (section History independence).
 
 Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 
@@ -57,7 +57,7 @@ The times below are from a clean clone of 7c49d2c beside the project's parent fo
 | `make pictures` | 16 s |
 | `make check` | 1362 s |
 
-The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the buffer study), Study of el_bbl_mux2_x1 (the mux2's schematic, layout, faults and ring), Converter study (el_cvt_tbuf_x1), Design review (the findings of the reviews and what covers them), CI budget and Probes for the second review. The study decks are in benches/study and the probe decks in benches/probes. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
+The notes in doc/ are Synthesiser (the synthesiser), Cell template (the frame), Sizing of el_bbl_buf_x1 (the buffer study), Study of el_bbl_mux2_x1 (the mux2's schematic, layout, circuit study, faults and ring), Converter study (el_cvt_tbuf_x1), Design review (the findings of the reviews and what covers them), CI budget and Probes for the second review. The study decks are in benches/study and the probe decks in benches/probes. benches/study/charge.tcl runs the pc_charge deck with another mux netlist at a study corner, variant.tcl adds candidate devices to an extracted cell, average.tcl averages its capacitances over the cell's symmetries, levels.tcl and ring.tcl summarise the node levels and the ring, and their tests are tests/study.test and tests/average.test. doc/datasheets/ holds the datasheets written so far. tools/symmetry.tcl compares the extracted capacitance of true and false nets.
 
 ## Sign-off
 
