@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools symmetry.tcl]
+
 namespace eval average {
     variable limit 1024    ;# group elements
 }
@@ -10,20 +12,6 @@ proc average::slurp {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# SPICE number with an optional scale suffix
-proc average::value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
-    if {![regexp $pattern [string tolower $text] -> mantissa suffix]} {
-        return -code error "$text is not a number"
-    }
-    set number [scan $mantissa %g]
-    if {$suffix ne ""} {
-        set number [expr {$number * [dict get $scales $suffix]}]
-    }
-    return [expr {double($number)}]
 }
 
 # EXTRACTED NETLIST
@@ -105,7 +93,7 @@ proc average::read_netlist {path} {
                     return -code error "average: $where is not a capacitor of two nets and a value: $line"
                 }
                 lassign $words name first second text
-                if {[catch {value $text} farads]} {
+                if {[catch {symmetry::value $text} farads]} {
                     return -code error "average: $where has a garbled value: $farads"
                 }
                 if {$farads < 0} {

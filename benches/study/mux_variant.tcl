@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools symmetry.tcl]
+
 namespace eval mux_variant {
     variable defaults {
         w_rgp 0.5u l_rgp 0.13u w_rgn 0.3u
@@ -97,42 +99,27 @@ proc mux_variant::pull_down {words} {
     return ""
 }
 
-# Width w in metres from a SPICE value such as 0.8u
-proc mux_variant::metres {value} {
-    if {![regexp {^([0-9.]+)([um]?)$} $value -> number unit]} {
-        error "cannot read the width $value"
-    }
-    expr {$number * [dict get {u 1e-6 m 1e-3 "" 1} $unit]}
-}
-
 # The equal mode gives every pull-down finger its setting's width and scales
 # its junction areas and perimeters with it, so that the pull-down internal
 # nodes carry the pull-up's devices.
 proc mux_variant::resize {line width} {
     regexp {\mw=(\S+)} $line -> old
-    set ratio [expr {[metres $width] / [metres $old]}]
-    set grow [expr {2 * ([metres $width] - [metres $old]) * 1e6}]
+    set ratio [expr {[symmetry::value $width] / [symmetry::value $old]}]
+    set grow [expr {2 * ([symmetry::value $width] - [symmetry::value $old]) * 1e6}]
     foreach key {ad as} {
         if {[regexp "\\m$key=(\\S+)" $line -> area]} {
-            set area [expr {[spice_value $area] * $ratio * 1e12}]
+            set area [expr {[symmetry::value $area] * $ratio * 1e12}]
             regsub "\\m$key=\\S+" $line [format "$key=%.6gp" $area] line
         }
     }
     foreach key {pd ps} {
         if {[regexp "\\m$key=(\\S+)" $line -> length]} {
-            set length [expr {[spice_value $length] * 1e6 + $grow}]
+            set length [expr {[symmetry::value $length] * 1e6 + $grow}]
             regsub "\\m$key=\\S+" $line [format "$key=%.6gu" $length] line
         }
     }
     regsub {\mw=\S+} $line "w=$width" line
     return $line
-}
-
-proc mux_variant::spice_value {value} {
-    if {![regexp {^([-+0-9.eE]+)([fpnum]?)$} $value -> number unit]} {
-        error "cannot read the value $value"
-    }
-    expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1} $unit]}
 }
 
 # The extracted equaliser is every PMOS between Y and Y_N with its gate on PC.
