@@ -44,7 +44,7 @@ The table is the CI run of 7c49d2c on a clean clone under `taskset -c 2,3` (CI b
 Two misses bear on what the first paragraph promises:
 
 - The drawn el_bbl_buf_x1 is the eleven-device cell. The sized design has fourteen devices, with an equaliser and a gate driver for the header and footer against the history leak, and the synthesiser does not route it yet (Sizing of el_bbl_buf_x1, section Layout). Every figure of the drawn buffer is for the eleven-device cell.
-- el_bbl_mux2_x1 misses all four data-independence rows on its extracted netlist at tt and ss. The worst is the sum of the three supplies at tt, whose spread is 0.678 of sg13g2_mux2_1's against the specification's 0.1 (Study of el_bbl_mux2_x1, section Data independence). A circuit study tried resets of the outputs that remove the output's Hamming distance from the charge, and adopted none, because each cost the evaluated difference at ss, the ff corner or half again the charge (section History independence).
+- el_bbl_mux2_x1 misses all four data-independence rows on its extracted netlist at tt and ss. The worst is the sum of the three supplies at tt, whose spread is 0.678 of sg13g2_mux2_1's against the specification's 0.1 (Study of el_bbl_mux2_x1, section Data independence). A circuit study tried resets of the outputs that remove the output's Hamming distance from the charge, and adopted none, because each cost the evaluated difference at ss, the PC spread at ff and 125 C, or half again the charge (section History independence).
 
 Everything that the specification asks for and that is not built or not met yet is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
 

@@ -143,7 +143,7 @@ charge.tcl adds a LEVELS line to every cycle with the node levels at the moment 
 | repeat after D0 = D1 | 294 | 742 | 519 | 773 | 274 | 269 |
 | repeat after D0 != D1 | 276 | 740 | 422 | 617 | 321 | 294 |
 
-The header opens about 890 ps after the PC peak at tt and 975 ps at ss, about a tenth of a period before the trough. After a change the old high output is still 170 to 205 mV above the new one, and after a repeat the new high output leads by 276 to 294 mV. At ss the same figures are -153 to -196 mV and 274 to 290 mV. The PMOS equaliser stops once both outputs are within a threshold of PC, and the footer opens before the header (VF is near VSS and VE near 0.7 V), so the new evaluation is under way when the header charges the new high output from a level that depends on the last cycle. The pull-up internal nodes are 75 to 156 mV higher after D0 = D1 than after D0 != D1, and the pull-down ones 25 to 68 mV lower.
+The header opens about 890 ps after the PC peak at tt and 975 ps at ss, 110 ps and 25 ps before the trough. After a change the old high output is still 170 to 205 mV above the new one, and after a repeat the new high output leads by 276 to 294 mV. At ss the same figures are -153 to -196 mV and 274 to 290 mV. The PMOS equaliser stops once both outputs are within a threshold of PC, and the footer opens before the header (VF is near VSS and VE near 0.7 V), so the new evaluation is under way when the header charges the new high output from a level that depends on the last cycle. The pull-up internal nodes are 75 to 156 mV higher after D0 = D1 than after D0 != D1, and the pull-down ones 25 to 68 mV lower.
 
 ### Candidates
 
@@ -217,12 +217,12 @@ No candidate meets the target. C and G come closest:
 | cell as drawn | ff_hot | 5.23, 9.52, 9.80, 15.33 | 0.02, -2.40, 7.81, 5.43 | -0.61, 0.80, -0.70, -0.88 | 129.3 |
 
 - Both remove the output's Hamming distance at tt and ss, the term that a correlation attack uses first (VDD from 5.02 to 0.35 and 0.04 fC at tt).
-- Neither meets the PC_b history target (0.57 and 0.60 fC at tt), and on the averaged netlist neither meets the PC_b and sum rows at tt or any row but VDD at ss.
+- Neither meets the PC_b history target (0.57 and 0.60 fC at tt). On the averaged netlist both miss the PC_b and sum rows at tt and ss, and at ss C also misses PC and G also misses VDD.
 - C costs the mux's evaluated difference at ss (128.7 mV against 270 mV), which would turn two ring rows that the cell meets today into misses. The fresh review (Design review, section Review of the reset proposal) found that its reset never ends before the header opens at any corner, so its good figures come from the overlap that also eats the evaluation.
-- G fails at ff and 125 C, which is not a sign-off corner but is where the specification's users will run it.
+- G's PC spread at ff and 125 C is 13.65 fC against 5.23 fC for the cell as drawn. That corner is not signed off, but the cell must work there, and we did not trace the cause.
 - Both raise the mean charge per cycle by half or more (104.1 to 157.6 and 173.0 fC at tt), because the reset dumps what the recover leaves on the outputs into VSS.
 
-The schematic and the layout therefore keep the circuit of section Schematic, and the data-independence rows stay on signoff/pending with the decomposition figures of the CI run.
+The schematic and the layout therefore keep their circuit, and the data-independence rows stay on signoff/pending with their decomposition figures.
 
 ### What is left
 
@@ -293,6 +293,6 @@ cells/el_bbl_mux2_x1.v is the evaluation latch of the buffer's model (Sizing of 
 
 ## Open points
 
-- The four data-independence rows are missed on the extracted cell at tt and ss (section Data independence). The circuits tried in section History independence remove the output's Hamming distance but cost evaluated difference, charge or the ff corner, and none was adopted. The next layout must cut the wiring of the internal nodes and the coupling of every other net, and balance Y and Y_N.
+- The four data-independence rows are missed on the extracted cell at tt and ss (section Data independence). The circuits tried in section History independence remove the output's Hamming distance but cost evaluated difference, charge or the PC spread at ff and 125 C, and none was adopted. The next layout must cut the wiring of the internal nodes and the coupling of every other net, and balance Y and Y_N.
 - The boost-phase path from PC through the evaluation networks into PC_b (Probes for the second review, case 1) was not measured apart on the mux. A select pair between the rails opens a second path that depends on whether D1 and D0 agree, so the decision on isolation devices should be made with the method of boost_path.cir (Sizing of el_bbl_buf_x1, section Boost path and isolation devices) on el_bbl_mux2_x1.
 - The drawn mux was not run at ss and -40 C, the weak corner of the gate driver (review G2), and the 1 fF sensitivity run on HG (review G1) was not repeated with the wider GATEP.
