@@ -130,7 +130,7 @@ The mirror and the select exchange leave the D0 = D1 and D0 != D1 orbits apart, 
 | range of current-state means, averaged netlist | tt | 0.54 | 0.41 | 0.07 | 0.22 |
 | history, averaged netlist | tt | -0.28 | 0.43 | -1.38 | -1.41 |
 
-Averaging removes the current-state term, but neither the change-minus-repeat term nor the history. A copy of the tt deck with the charge of each supply integrated over three parts of the cycle put 4.73 of the 5.02 fC of VDD change-minus-repeat term and -1.16 of its -1.38 fC of history in the quarter period after the PC trough, when the header charges the new high output.
+The CI run of bf258bb on a clean clone printed the same figures for the extracted rows of this table. Averaging removes the current-state term, but neither the change-minus-repeat term nor the history. A copy of the tt deck with the charge of each supply integrated over three parts of the cycle put 4.73 of the 5.02 fC of VDD change-minus-repeat term and -1.16 of its -1.38 fC of history in the quarter period after the PC trough, when the header charges the new high output.
 
 ### State when the header opens
 
@@ -179,14 +179,14 @@ RG below is a new net driven like HG: a PMOS from PC_b (RGP, gate HG) and an NMO
 | E | ss | 0.19, 0.04, 3.08, 3.32 | -0.11, 0.46, -1.26, -0.91 | 12.48 | 112.7 | 281.6 |
 | F: E with VE to VSS (1 um, gate RG) | tt | -0.09, -0.29, 0.45, 0.06 | -0.17, 0.60, -0.38, 0.26 | 7.82 | 155.4 | 337.5 |
 | F | ss | 0.32, -0.03, 4.65, 4.93 | -0.12, 0.51, -1.11, -0.71 | 15.95 | 117.8 | 278.4 |
-| G: F with the series PMOS devices at 2 um and VE to VSS at 2 um | tt | -0.08, -0.28, 0.04, -0.31 | -0.17, 0.60, -0.13, 0.51 | 7.29 | 173.0 | 337.4 |
-| G | ss | 0.07, -0.23, 0.19, 0.03 | 0.13, 0.56, -0.28, 0.37 | 7.79 | 140.9 | 277.2 |
+| G: F with the series PMOS devices at 2 um and VE to VSS at 2 um | tt | -0.08, -0.28, 0.04, -0.31 | -0.17, 0.60, -0.13, 0.51 | 7.29 | 173.0 | 337.4, and 317.4 worst of 40 (sample 29) |
+| G | ss | 0.07, -0.23, 0.19, 0.03 | 0.13, 0.56, -0.28, 0.37 | 7.79 | 140.9 | 277.2, and 263.7 worst of 40 (sample 28) |
 | H: D, with HG's driver fed from PC_b through a PMOS (2 um) gated by RG | tt | -0.06, 0.23, 1.74, 1.90 | -0.16, 0.25, -0.99, -0.85 | 21.10 | 170.4 | 331.8 |
 | H | ss | 0.78, 0.47, 3.02, 4.27 | -0.18, 0.19, -0.97, -1.01 | 20.47 | 134.6 | 224.1 |
 
 - A reset works only if it ends before the header opens. While both conduct, VDD drives current through the header, the evaluation network and the reset, and the change-minus-repeat term moves into that current (the recover quarter of a split run of B with RGP 1 um holds 2.24 of its 2.42 fC in VDD). A wider reset loads RG and makes it later, which is why 3 um is worse than 2 um.
 - C holds HG back with a longer GATEP until the reset has done its work, and brings both VDD terms under 0.5 fC at tt and ss. The ring shows the price. With 40 mismatch samples a corner the mux's evaluated difference falls to 128.7 mV at ss (sample 39, against 278.5 mV on the same sample for the cell as drawn) and its swing to 0.839 V (sample 17), against the ring's limits of 270 mV and 0.9 V. No bit was wrong. GATEP at 0.60 um fails to evaluate at ss, so the usable range of the delay is narrow, as review G1 warned for any delay set by a resistance.
-- D, E and H end the reset by other means and keep the evaluated difference, but the reset then does not finish, and the VDD terms stay between 0.96 and 4.07 fC in size at tt or ss (H still leaves the outputs 91 to 159 mV apart when the header opens at tt). G adds a reset of VE and meets every change-minus-repeat term, with the PC_b history at 0.60 fC (tt) and 0.56 fC (ss). At ff and 125 C its PC spread is 13.65 fC (cell as drawn 5.23 fC) and its mean 231 fC. Its RG pull-up from VDD conducts whenever PC is a threshold below VDD and HG is low, and with VDD at 1.32 V that may reach into the boost. We did not trace it.
+- D, E and H end the reset by other means and keep the evaluated difference on sample 39, but the reset then does not finish, and the VDD terms stay between 0.96 and 4.07 fC in size at tt or ss (H still leaves the outputs 91 to 159 mV apart when the header opens at tt). G adds a reset of VE and meets every change-minus-repeat term, with the PC_b history at 0.60 fC (tt) and 0.56 fC (ss). Over all 40 ring samples its mux evaluated difference falls to 263.7 mV at ss (sample 28, cell as drawn 278.5 mV), under the ring's 270 mV. At ff and 125 C its PC spread is 13.65 fC (cell as drawn 5.23 fC) and its mean 231 fC. Its RG pull-up from VDD conducts whenever PC is a threshold below VDD and HG is low, and with VDD at 1.32 V that may reach into the boost. We did not trace it.
 - The link, the NMOS equaliser, equal pull-up and pull-down widths and a reset of the four internal nodes each did little for their devices.
 
 C was drawn to see what it costs in layout: it routes at 61 sites in place of 53 (135.3 um2), with synthesis taking 109 s against 30 s, and drc, lvs, pex, lef, original and abutment passed (`signoff run signoff/el_cells.toml --only drc,lvs,pex,lef,original,abutment -v` on a scratch copy). RG carries 10.5 fF of wiring and couples 4.44 fF to S and 0.18 fF to S_N, and HG grows from 10.2 to 15.5 fF. It was not kept, for the reasons below.
@@ -218,7 +218,7 @@ No candidate meets the target. C and G come closest:
 
 - Both remove the output's Hamming distance at tt and ss, the term that a correlation attack uses first (VDD from 5.02 to 0.35 and 0.04 fC at tt).
 - Neither meets the PC_b history target (0.57 and 0.60 fC at tt). On the averaged netlist both miss the PC_b and sum rows at tt and ss, and at ss C also misses PC and G also misses VDD.
-- C costs the mux's evaluated difference at ss (128.7 mV against 270 mV), which would turn two ring rows that the cell meets today into misses. The fresh review (Design review, section Review of the reset proposal) found that its reset never ends before the header opens at any corner, so its good figures come from the overlap that also eats the evaluation.
+- Both cost the mux's evaluated difference at ss, C down to 128.7 mV and G to 263.7 mV against the ring's 270 mV, so each would turn a ring row that the cell meets today into a miss (C also the swing row). The fresh review (Design review, section Review of the reset proposal) found that its reset never ends before the header opens at any corner, so its good figures come from the overlap that also eats the evaluation.
 - G's PC spread at ff and 125 C is 13.65 fC against 5.23 fC for the cell as drawn. That corner is not signed off, but the cell must work there, and we did not trace the cause.
 - Both raise the mean charge per cycle by half or more (104.1 to 157.6 and 173.0 fC at tt), because the reset dumps what the recover leaves on the outputs into VSS.
 
