@@ -221,6 +221,13 @@ No candidate meets the target. C and G come closest:
 - Both cost the mux's evaluated difference at ss, C down to 128.7 mV and G to 263.7 mV against the ring's 270 mV, so each would turn a ring row that the cell meets today into a miss (C also the swing row). The fresh review (Design review, section Review of the reset proposal) found that its reset never ends before the header opens at any corner, so its good figures come from the overlap that also eats the evaluation.
 - G's PC spread at ff and 125 C is 13.65 fC against 5.23 fC for the cell as drawn. That corner is not signed off, but the cell must work there, and we did not trace the cause.
 - Both raise the mean charge per cycle by half or more (104.1 to 157.6 and 173.0 fC at tt), because the reset dumps what the recover leaves on the outputs into VSS.
+- G's RG pull-up from VDD is on in standby, where PC is low and HG floats at 0.16 V (tt), so RG sits at VDD and the standby current runs from VDD through the pull-up and RGN into VSS. The worst VDD current over the 27 held input states of benches/study/mux_standby.cir (`MUX=NETLIST benches/study/run.sh benches/study/mux_standby.cir CORNER`) is:
+
+| netlist | tt | ss | ff, 125 C |
+|---|---|---|---|
+| cell as drawn | 9.4 pA | 1.39 nA | 7.4 nA |
+| C | 11.3 pA | 2.49 nA | 10.7 nA |
+| G | 6.86 nA | 10.3 nA | 35.8 nA |
 
 The schematic and the layout therefore keep their circuit, and the data-independence rows stay on signoff/pending with their decomposition figures.
 
