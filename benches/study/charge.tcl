@@ -1,18 +1,13 @@
 # usage: tclsh benches/study/charge.tcl SIGNOFF_RUN MUX CORNER OUT ?EXTRA?
-#
-# Runs the pc_charge deck of a signoff run folder (the tt folder that
-# `signoff sim signoff/el_cells.toml pc_charge --out DIR --corner tt` writes)
-# with another el_bbl_mux2_x1 netlist in place of the mux, at a study corner.
-# EXTRA is a file of lines added inside the mux's subcircuit, such as a
-# capacitor on HG. Besides the CHARGE lines, each cycle prints a LEVELS line
-# with the state of the cell when its header starts to conduct.
+# SIGNOFF_RUN is the tt folder of `signoff sim signoff/el_cells.toml pc_charge`,
+# and EXTRA a file of lines added inside the mux, such as a capacitor on HG.
 
 namespace eval charge {
     variable corners {
-        tt      {mos_tt 25 1.2 typ tt}
-        ss      {mos_ss 125 1.08 typ ss}
-        ss_cold {mos_ss -40 1.08 typ ss}
-        ff_hot  {mos_ff 125 1.32 typ ff}
+        tt      {mos_tt 25 1.2 tt}
+        ss      {mos_ss 125 1.08 ss}
+        ss_cold {mos_ss -40 1.08 ss}
+        ff_hot  {mos_ff 125 1.32 ff}
     }
 
     # The header is taken to conduct once HG is this far above VE. The current
@@ -85,7 +80,7 @@ proc charge::corner_deck {deck corner} {
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner, expected one of [dict keys $corners]"
     }
-    lassign [dict get $corners $corner] section temp vdd resistor diode
+    lassign [dict get $corners $corner] section temp vdd diode
 
     # CORNER LINES
     set counts {}
@@ -98,8 +93,8 @@ proc charge::corner_deck {deck corner} {
     }
 
     # STATE WHEN THE HEADER OPENS
-    # Cycle c evaluates around the PC trough at c*per. Its header opens after the
-    # peak before it, and at tt about at the trough itself.
+    # Cycle c evaluates around the PC trough at c*per. Its header opens between
+    # the peak before it and a quarter period after the trough.
     set probes [list "let t_peak = (c - 1)*per + per/2" \
         "let t_late = c*per + per/4" \
         "let header_wave = v(xdut.hg) - v(xdut.ve)" \

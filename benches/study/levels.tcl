@@ -1,9 +1,6 @@
 # usage: tclsh benches/study/levels.tcl LOG
-#
-# Means of the LEVELS lines that benches/study/charge.tcl adds to a pc_charge
-# run of el_bbl_mux2_x1, by what the cycle's output did and by the previous
-# state's D0 = D1 orbit. The outputs are read as the new high output minus the
-# new low one, so a negative figure means the old high output is still ahead.
+# The output difference is the new high output less the new low one, so a
+# negative figure means the old high output is still ahead.
 
 source [file join [file dirname [file normalize [info script]]] .. pc_charge_post.tcl]
 

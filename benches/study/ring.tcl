@@ -1,9 +1,6 @@
 # usage: tclsh benches/study/ring.tcl SIGNOFF_SPEC MUX OUT ?JOBS?
-#
-# Runs every sample folder of bbl_ring in a signoff spec folder (as
-# `signoff sim signoff/el_cells.toml bbl_ring --corner tt,ss --samples 40
-# --out DIR` leaves in DIR/spec) again with another el_bbl_mux2_x1 netlist,
-# JOBS at a time, and prints the worst mux and buffer figures per corner.
+# SIGNOFF_SPEC is the spec folder of `signoff sim signoff/el_cells.toml bbl_ring
+# --samples N`, whose every sample runs again with MUX in place of the mux.
 
 source [file join [file dirname [file normalize [info script]]] charge.tcl]
 
