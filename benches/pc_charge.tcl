@@ -12,6 +12,9 @@ namespace eval pc_charge {
 
     # Supplies in the order of the charge columns
     variable supplies {pc VPCM pcb VPCBM vdd VDDM kit VDDK}
+
+    # Periods from a source's top to the top of the converter chain's receiver
+    variable depth 2
 }
 
 # DE BRUIJN ORDER
@@ -152,6 +155,36 @@ proc pc_charge::meter {states extras} {
     join $lines "\n"
 }
 
+# DATA
+# Bit source, XPRE and XDRV of each input, with their loads. Input k carries
+# bit k of the state.
+proc pc_charge::data {states inputs} {
+    set text {}
+    set bit 0
+    foreach pair $inputs {
+        set name [string tolower [lindex $pair 0]]
+        set upper [string toupper $name]
+        lappend text "" "BBIT_$upper bit_$name 0 [bit $states $bit]" \
+            "BSRC_$upper src_$name 0 V = v(PC_b)*v(bit_$name)" \
+            "BSRC_${upper}N src_${name}_n 0 V = v(PC_b)*(1 - v(bit_$name))" \
+            "XPRE_$upper src_$name src_${name}_n PC PC_b pre_$name pre_${name}_n VDD VSS el_bbl_buf_x1" \
+            "XDRV_$upper pre_$name pre_${name}_n PC_b PC in_$name in_${name}_n VDD VSS el_bbl_buf_x1" \
+            "CPRE_$upper pre_$name 0 {load}" "CPRE_${upper}N pre_${name}_n 0 {load}" \
+            "CIN_$upper in_$name 0 {load}" "CIN_${upper}N in_${name}_n 0 {load}"
+        incr bit
+    }
+    return $text
+}
+
+proc pc_charge::data_ports {inputs} {
+    set ports {}
+    foreach pair $inputs {
+        set name [string tolower [lindex $pair 0]]
+        lappend ports in_$name in_${name}_n
+    }
+    return $ports
+}
+
 # BENCH DECKS
 # inputs holds {pin kit_pin} for each true input of the cell under test, in
 # its port order. Input k carries bit k of the state.
@@ -174,26 +207,9 @@ proc pc_charge::bench {cell inputs kit kit_ports} {
     lappend text "* DATA" \
         "* Each input is an ideal N-phase output that follows PC_b, a P-phase BBL stage and" \
         "* the N-phase BBL driver of the cell under test. The bits change at the PC_b trough."
-    set bit 0
-    foreach pair $inputs {
-        set name [string tolower [lindex $pair 0]]
-        set upper [string toupper $name]
-        lappend text "" "BBIT_$upper bit_$name 0 [bit $states $bit]" \
-            "BSRC_$upper src_$name 0 V = v(PC_b)*v(bit_$name)" \
-            "BSRC_${upper}N src_${name}_n 0 V = v(PC_b)*(1 - v(bit_$name))" \
-            "XPRE_$upper src_$name src_${name}_n PC PC_b pre_$name pre_${name}_n VDD VSS el_bbl_buf_x1" \
-            "XDRV_$upper pre_$name pre_${name}_n PC_b PC in_$name in_${name}_n VDD VSS el_bbl_buf_x1" \
-            "CPRE_$upper pre_$name 0 {load}" "CPRE_${upper}N pre_${name}_n 0 {load}" \
-            "CIN_$upper in_$name 0 {load}" "CIN_${upper}N in_${name}_n 0 {load}"
-        incr bit
-    }
-    lappend text ""
+    lappend text {*}[data $states $inputs] ""
 
-    set ports {}
-    foreach pair $inputs {
-        set name [string tolower [lindex $pair 0]]
-        lappend ports in_$name in_${name}_n
-    }
+    set ports [data_ports $inputs]
     lappend text "* CELL UNDER TEST AND ITS RECEIVER" \
         "XDUT    $ports PCM PCBM y y_n VDDM VSS $cell" \
         "XRCV    y y_n PC_b PC z z_n VDD VSS el_bbl_buf_x1" \
@@ -241,6 +257,201 @@ proc pc_charge::mux2 {} {
 
 proc pc_charge::buffer {} {
     bench el_bbl_buf_x1 {{A A}} sg13g2_buf_1 {X A VDD VSS}
+}
+
+# CONVERTER CHAIN DECK
+# The mux's data and select arrive as in pc_charge.sp, and an N-phase receiver
+# drives el_cvt_tbuf_x1, whose Z is checked as in benches/bbl_ring.sp.
+
+# Data value that the mux selects in a state: S is bit 2, D1 bit 1, D0 bit 0.
+proc pc_charge::selected {state} {
+    expr {$state >> 2 & 1 ? $state >> 1 & 1 : $state & 1}
+}
+
+# States whose Z is checked, as indices into the states: the first state of
+# the order to the end. The receiver boosts state j at j + depth periods.
+proc pc_charge::z_states {states} {
+    variable settle
+    list $settle [expr {[llength $states] - 1}]
+}
+
+proc pc_charge::chain {} {
+    variable depth
+    set inputs {D0 D1 S}
+    set states [states [llength $inputs]]
+    set text {}
+    lappend text "el_cvt_tbuf_x1 behind el_bbl_mux2_x1 and an N-phase el_bbl_buf_x1, for every input transition of the mux" \
+        "* Written by benches/pc_charge.tcl, so edit that and run it again." "" \
+        "* signoff drops these copies of the cells and simulates the library's extracted ones." \
+        ".include study/el_bbl_buf_x1.sp" ".include study/el_bbl_mux2_x1.sp" ".include study/el_cvt_tbuf_x1.sp" \
+        ".param vdd=1.2 freq=500e6 load=4.5f zload=5f edge=50p" ".param per={1/freq}" \
+        ".csparam per={per}" ".csparam supply={vdd}" ""
+
+    lappend text "* CLOCKS" \
+        "* PC starts at its trough, so P gates evaluate around every multiple of the period." \
+        "VSS     VSS   0  0" "VDD     VDD   0  {vdd}" \
+        "VPC     PC    0  SIN({vdd/2} {vdd/2} {freq} 0 0 -90)" \
+        "VPCB    PC_b  0  SIN({vdd/2} {vdd/2} {freq} 0 0 90)" ""
+
+    lappend text "* DATA" \
+        "* Each input is an ideal N-phase output that follows PC_b, a P-phase BBL stage and" \
+        "* the N-phase BBL driver of the mux. The bits change at the PC_b trough."
+    lappend text {*}[data $states [lmap name $inputs {list $name}]] ""
+
+    lappend text "* MUX, RECEIVER AND CONVERTER" \
+        "* The converter reads the receiver, an N stage, and drives Z with the output enabled." \
+        "XMUX    [data_ports $inputs] PC PC_b y y_n VDD VSS el_bbl_mux2_x1" \
+        "XRCV    y y_n PC_b PC a a_n VDD VSS el_bbl_buf_x1" \
+        "XZ      a a_n VDD z VDD VSS el_cvt_tbuf_x1" \
+        "CY      y     0  {load}" "CYN     y_n   0  {load}" \
+        "CA      a     0  {load}" "CAN     a_n   0  {load}" \
+        "CZ      z     0  {zload}" ""
+
+    lassign [z_states $states] first last
+    set values [lmap state $states {selected $state}]
+    set map [list @FIRST@ $first @LAST@ $last @END@ [expr {$last + $depth}] @DEPTH@ $depth @VALUES@ $values]
+    lappend text [string map $map [z_control]] "" ".end"
+    return "[join $text \n]\n"
+}
+
+# The Z checks of benches/bbl_ring.sp, one for each top of the receiver.
+proc pc_charge::z_control {} {
+    return {.control
+set noaskquit
+
+* This ngspice evaluates devices on several threads even with OMP_NUM_THREADS=1.
+set num_threads=1
+
+* Samples fall on a grid of 1/64 period, so every check time is an index. The
+* run ends one sample after the last Z window, three quarters of a period after
+* the receiver's last top.
+let step = per/64
+let t_stop = (@END@ + 3/4)*per + step
+tran $&step $&t_stop 0 $&step
+linearize
+let half = 32
+
+* SELECTED DATA VALUE OF EACH STATE
+compose selected values @VALUES@
+
+* A run that stopped short, or lacks a node that the checks probe, prints no
+* figure.
+let reached = 0
+let reached = vecmax(time)
+let points = 0
+let points = length(time)
+let probed = 0
+let probed = length(v(z)) + length(v(xz.q)) + length(v(xz.qb))
+let complete = 0
+if reached > t_stop - step and points > 0 and probed = 3*points
+  let complete = 1
+end
+
+let z_checked = 0
+let z_wrong = 0
+let z_worst = 0
+let z_hold = per
+let z_setup = per
+let z_delay = 0
+let z_last = -1
+
+* ONE CHECK PER TOP OF THE RECEIVER
+* The source boosts state j at j periods, and XPRE, XDRV, the mux and the
+* receiver each add half a period, so the receiver boosts it at j + @DEPTH@.
+let j = @FIRST@
+while j <= @LAST@ and complete = 1
+  let z_expect = selected[j]*supply
+  let sense = 2*selected[j] - 1
+  let at_top = (j + @DEPTH@)*2*half
+  let at_cross = at_top - half/2
+
+  * Z from the falling PC pin of the receiver to its next rising one
+  let z_error = vecmax(abs(v(z)[at_top + half/2, at_top + 3*half/2] - z_expect))
+  if z_error > z_worst
+    let z_worst = z_error
+  end
+  if z_error > supply/10
+    let z_wrong = z_wrong + 1
+  end
+  let z_checked = z_checked + 1
+
+  * TIMING OF A CHANGE
+  * Times are from the rising PC pin of the receiver crossing half the supply and
+  * are interpolated between samples. The latch must not flip before it (hold),
+  * and Z must be within a tenth of the supply of its rail before the falling PC
+  * pin takes the inputs away (setup).
+  if z_last ge 0
+    if selected[j] ne z_last
+      let latch = sense*(v(xz.q) - v(xz.qb))
+      let z_far = abs(v(z) - z_expect) - supply/10
+      let z_mid = sense*(v(z) - supply/2)
+
+      * A search that reaches the falling PC pin stops there and takes that
+      * time, which leaves the setup margin at zero. A value that has already
+      * changed at the start of the search, a half period early, takes minus a
+      * half period.
+      let last = at_cross + half
+      let i = at_cross - half
+      while latch[i] < 0 and i < last
+        let i = i + 1
+      end
+      let t_flip = half*step
+      if i < last
+        let t_flip = (i - 1 - at_cross + latch[i - 1]/(latch[i - 1] - latch[i]))*step
+      end
+      if i = at_cross - half
+        let t_flip = -half*step
+      end
+      let i = at_cross - half
+      while z_mid[i] < 0 and i < last
+        let i = i + 1
+      end
+      let t_mid = half*step
+      if i < last
+        let t_mid = (i - 1 - at_cross + z_mid[i - 1]/(z_mid[i - 1] - z_mid[i]))*step
+      end
+      if i = at_cross - half
+        let t_mid = -half*step
+      end
+      let i = at_cross - half
+      while z_far[i] > 0 and i < last
+        let i = i + 1
+      end
+      let t_settle = half*step
+      if i < last
+        let t_settle = (i - 1 - at_cross + z_far[i - 1]/(z_far[i - 1] - z_far[i]))*step
+      end
+      if i = at_cross - half
+        let t_settle = -half*step
+      end
+      if t_flip < z_hold
+        let z_hold = t_flip
+      end
+      if per/2 - t_settle < z_setup
+        let z_setup = per/2 - t_settle
+      end
+      if t_mid > z_delay
+        let z_delay = t_mid
+      end
+    end
+  end
+  let z_last = selected[j]
+  let j = j + 1
+end
+
+* FIGURES
+if complete = 1
+  let z_hold_ps = z_hold*1e12
+  let z_setup_ps = z_setup*1e12
+  let z_delay_ps = z_delay*1e12
+  echo "z_checked_bits = $&z_checked"
+  echo "z_wrong_bits = $&z_wrong"
+  echo "z_worst_error_V = $&z_worst"
+  echo "z_hold_margin_ps = $&z_hold_ps"
+  echo "z_setup_margin_ps = $&z_setup_ps"
+  echo "z_delay_ps = $&z_delay_ps"
+end
+.endc}
 }
 
 # CHARGE CHECK DECK
@@ -384,7 +595,8 @@ proc pc_charge::run_check {deck} {
 
 # WRITE OR CHECK
 proc pc_charge::write {folder} {
-    foreach {name text} [list pc_charge.sp [mux2] pc_charge_buf.sp [buffer] charge_check.sp [check_deck]] {
+    foreach {name text} [list pc_charge.sp [mux2] pc_charge_buf.sp [buffer] charge_check.sp [check_deck] \
+        cvt_chain.sp [chain]] {
         set stream [open [file join $folder $name] w]
         puts -nonewline $stream $text
         close $stream

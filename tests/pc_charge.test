@@ -92,12 +92,12 @@ test pc_charge-2.1 {the committed decks are what the generator writes} -setup {
     set folder [makeDirectory decks]
 } -body {
     pc_charge::write $folder
-    lmap name {pc_charge.sp pc_charge_buf.sp charge_check.sp} {
+    lmap name {pc_charge.sp pc_charge_buf.sp charge_check.sp cvt_chain.sp} {
         expr {[slurp [file join $folder $name]] eq [slurp [file join $root benches $name]]}
     }
 } -cleanup {
     removeDirectory decks
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test pc_charge-2.2 {the DUT's ports follow its schematic, and its supplies are metered} -body {
     regexp -line -inline {^XDUT .*} [pc_charge::mux2]

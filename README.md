@@ -19,7 +19,9 @@ benches/study/run.sh runs a study deck at one corner. When PDK_ROOT is not set, 
 
 `SEED=N` runs a deck with the corner's mismatch section and sample N, and `CVT=NETLIST` replaces the study copy of el_cvt_tbuf_x1, such as benches/study/cvt_trip.sp. benches/bbl_ring.sp is signoff's ring, which carries every clocked cell under one set of mismatch samples, and benches/bbl_chain.sp and benches/bbl_chain_mux.sp are the smaller rings of the studies. benches/bbl_restart.sp stops chains of buffers in standby and restarts them with either clock first, and checks the converter's output against its datasheet.
 
-benches/pc_charge.sp and benches/pc_charge_buf.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs them with benches/pc_charge_post.tcl, which prints the spreads and ratios and, for each supply, the output change-minus-repeat term, the ranges of the current-state and previous-state means and, for the mux, the internal nodes' history (Study of el_bbl_mux2_x1, section History independence).
+benches/pc_charge.sp, benches/pc_charge_buf.sp and benches/cvt_chain.sp are written by `tclsh benches/pc_charge.tcl`, which also holds the charge check (`tclsh benches/pc_charge.tcl check`). signoff runs the first two with benches/pc_charge_post.tcl, which prints the spreads and ratios and, for each supply, the output change-minus-repeat term, the ranges of the current-state and previous-state means and, for the mux, the internal nodes' history (Study of el_bbl_mux2_x1, section History independence).
+
+benches/cvt_chain.sp puts el_cvt_tbuf_x1 behind the mux of pc_charge.sp and an N-phase receiver, with the same data and order but no kit cell or metering, and checks Z after every one of the 64 input transitions of the mux as benches/bbl_ring.sp checks it.
 
 ## Looking at a cell
 
