@@ -78,25 +78,25 @@ C {lab_pin.sym} 980 -90 0 1 {name=l23 lab=QB}
 C {lab_pin.sym} 980 -120 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=QN
 l=0.13u
-w=0.30u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 90 0 1 {name=l25 lab=Q}
+C {lab_pin.sym} 740 90 0 1 {name=l25 lab=QS}
 C {lab_pin.sym} 700 120 0 0 {name=l26 lab=QB}
 C {lab_pin.sym} 740 150 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 740 120 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=QBN
 l=0.13u
-w=0.30u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 90 0 1 {name=l29 lab=QB}
+C {lab_pin.sym} 1220 90 0 1 {name=l29 lab=QBS}
 C {lab_pin.sym} 1180 120 0 0 {name=l30 lab=Q}
 C {lab_pin.sym} 1220 150 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 120 0 1 {name=l32 lab=VSS}
@@ -202,3 +202,27 @@ C {ipin.sym} -160 -160 0 0 {name=p67 lab=EN}
 C {opin.sym} 1880 -240 0 0 {name=p68 lab=Z}
 C {iopin.sym} -160 -320 0 0 {name=p69 lab=VDD}
 C {iopin.sym} -160 320 0 0 {name=p70 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 120 0 0 {name=CUT
+l=0.13u
+w=0.50u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 90 0 1 {name=l65 lab=Q}
+C {lab_pin.sym} 460 120 0 0 {name=l66 lab=SET}
+C {lab_pin.sym} 500 150 0 1 {name=l67 lab=QS}
+C {lab_pin.sym} 500 120 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 120 0 0 {name=CUT_N
+l=0.13u
+w=0.50u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 90 0 1 {name=l69 lab=QB}
+C {lab_pin.sym} 940 120 0 0 {name=l70 lab=RESET}
+C {lab_pin.sym} 980 150 0 1 {name=l71 lab=QBS}
+C {lab_pin.sym} 980 120 0 1 {name=l72 lab=VSS}

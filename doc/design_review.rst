@@ -308,3 +308,23 @@ The circuit study of the mux2 (Study of el_bbl_mux2_x1, section History independ
      - Study of el_bbl_mux2_x1, section History independence, Outcome.
 
 What held up under the reviewer's runs: no reset pulse during the boost at tt (RG at or below 0 V); the VDD change-minus-repeat term at 0.35 fC at tt and 0.47 fC at ss, and 0.32 and 0.43 fC with 1 fF more on HG and RG, against 5.02 and 2.14 fC for the cell as drawn; PC's at ss from 3.57 to -0.07 fC; the reset at 250 MHz (tt), where RG peaks at 1.08 to 1.12 V and the VDD term is 0.07 fC; RG defined in standby (0.6 mV at tt, 15 mV at ff and 125 C), with a worst-state VDD current of 11.3 pA at tt and 10.7 nA at ff and 125 C against 9.4 pA and 7.4 nA; and no wrong bit in the ring. The reviewer did not run all 40 ring samples (the study did), a restart after standby, a time-step check on the new circuit, mismatch in pc_charge, or ss at -40 C and ff at 125 C with 1 fF more on HG and RG. The proposal was not adopted (T1, T2). Candidate G of the study came after this review and was not reviewed. It costs less evaluated difference (263.7 mV at worst over 40 samples at ss, against 270 mV), and its PC spread at ff and 125 C is 13.65 fC against 5.23 fC for the cell as drawn.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 24 16 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - in the product
+     - covered by
+   * - F1
+     - el_cvt_tbuf_x1 at ss and 25 C or below, with mismatch: the ratioed latch write stalls and Z misses values.
+     - serious
+     - Series NMOS, gated by the sense node, in each latch pull-down.
+     - Yes.
+     - The cvt_chain rows at ss.

@@ -208,7 +208,7 @@ test plan-1.4 {a plan that leaves out a finger is refused with its name} -body {
     cmos::planned_options [load_case nand2] {columns {{A XN1.0 {n1 Y} XP1.0 {Y VDD}}}}
 } -returnCodes error -match glob -result {*plan leaves out XN2.0, XP2.0}
 
-test plan-2.1 {el_cvt_tbuf_x1 is routed from its plan in fourteen sites with its pins} -body {
+test plan-2.1 {el_cvt_tbuf_x1 is routed from its plan in fifteen sites with its pins} -body {
     set netlist [load_case el_cvt_tbuf_x1]
     set plan [bbl::read_plan [file join $root cells el_cvt_tbuf_x1.plan]]
     set built [cmos::layout $frame $rules $netlist [cmos::planned_options $netlist $plan]]
@@ -217,6 +217,6 @@ test plan-2.1 {el_cvt_tbuf_x1 is routed from its plan in fourteen sites with its
          [expr {[closest $layout metal1] >= [rules::get $rules M1_b] - 1e-6}] \
          [expr {[closest $layout metal2] >= [rules::get $rules Mn_b] - 1e-6}] \
          [expr {[closest $layout poly] >= [rules::get $rules Gat_b] - 1e-6}]
-} -result {14 {A A_N EN Z} 1 1 1}
+} -result {15 {A A_N EN Z} 1 1 1}
 
 cleanupTests

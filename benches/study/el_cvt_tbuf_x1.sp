@@ -1,6 +1,6 @@
 * WIDTHS AND LENGTHS
 .param w_sense=0.5u w_sensep=0.3u w_push=1.0u
-.param w_holdn=0.3u w_holdp=0.15u l_holdp=0.3u
+.param w_holdn=0.5u w_cut=0.5u w_holdp=0.15u l_holdp=0.3u
 .param w_zn=0.74u w_zp=1.10u w_enn=0.5u w_enp=0.74u
 
 * Each sense inverter has the other rail of the pair as its source, so its
@@ -12,8 +12,10 @@ XRESET    RESET A_N  A    VSS sg13_lv_nmos w={w_sense} l=0.13u
 XRESETP   RESET A_N  VDD  VDD sg13_lv_pmos w={w_sensep} l=0.13u
 XPUSH     Q     SET   VDD VDD sg13_lv_pmos w={w_push} l=0.13u
 XPUSH_N   QB    RESET VDD VDD sg13_lv_pmos w={w_push} l=0.13u
-XQN       Q     QB   VSS  VSS sg13_lv_nmos w={w_holdn} l=0.13u
-XQBN      QB    Q    VSS  VSS sg13_lv_nmos w={w_holdn} l=0.13u
+XCUT      Q     SET   QS  VSS sg13_lv_nmos w={w_cut} l=0.13u
+XQN       QS    QB   VSS  VSS sg13_lv_nmos w={w_holdn} l=0.13u
+XCUT_N    QB    RESET QBS VSS sg13_lv_nmos w={w_cut} l=0.13u
+XQBN      QBS   Q    VSS  VSS sg13_lv_nmos w={w_holdn} l=0.13u
 XQP       Q     QB   VDD  VDD sg13_lv_pmos w={w_holdp} l={l_holdp}
 XQBP      QB    Q    VDD  VDD sg13_lv_pmos w={w_holdp} l={l_holdp}
 XENN      EN_N  EN   VSS  VSS sg13_lv_nmos w={w_enn} l=0.13u

@@ -108,7 +108,7 @@ A CMOS cell can have a plan too. Its columns then run across the whole cell from
 
 ## Results
 
-Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el_bbl_mux2_x1 on 2026-12-20. el_cvt_tbuf_x1 was run on 2026-12-20 with the drawn checks only (`--only drc,lvs,pex,lef,original,abutment`):
+Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el_bbl_mux2_x1 on 2026-12-20. el_cvt_tbuf_x1 was run on 2026-12-21 with the drawn checks only (`--only drc,lvs,pex,lef,original,abutment`):
 
 | cell | sites | area | kit cell | kit area | synthesis |
 |---|---|---|---|---|---|
@@ -116,11 +116,11 @@ Runs of `make` and `signoff run signoff/el_cells.toml` on 2026-12-19, and for el
 | el_inv_x1 | 3 | 6.65 um2 | sg13g2_inv_1 | 5.44 um2 | 2.2 s |
 | el_bbl_buf_x1 | 21 | 46.57 um2 | sg13g2_buf_1 | 7.26 um2 | 1.2 s |
 | el_bbl_mux2_x1 | 53 | 117.53 um2 | sg13g2_mux2_1 | 18.14 um2 | 41.3 s |
-| el_cvt_tbuf_x1 | 14 | 31.05 um2 | sg13g2_ebufn_2 | 18.14 um2 | 0.6 s |
+| el_cvt_tbuf_x1 | 15 | 33.26 um2 | sg13g2_ebufn_2 | 18.14 um2 | 0.6 s |
 
 el_bbl_mux2_x1 holds 22 transistors in 38 fingers and takes the place of a latch and a mux. Its width comes from the sixteen columns of each half, three diffusion breaks a half and the spaces that keep the equaliser apart. Its wiring and symmetry figures are in Study of el_bbl_mux2_x1, section Wiring. Its synthesis time is one Magic run with EL_BUILD in a scratch folder, most of it in routing.
 
-el_cvt_tbuf_x1 holds sixteen transistors in ten columns and is drawn from its plan, cells/el_cvt_tbuf_x1.plan. On the order of the column search, also 14 sites wide, the two-layer router stops at QB (7 of 11 nets). The plan puts the output stage at the left, so that QB is the only net between it and the latch, and names each net's Metal1 rows. XSET and XRESET share no diffusion net with another NMOS and stand side by side, a diffusion break apart, so that A and A_N stay short. The narrowest orders that a search over column orders found are 13 sites wide with A and A_N at opposite ends, where both cross the output stage, and on one of them the router stops at QB too. Its synthesis time is one Magic run with EL_BUILD in a scratch folder.
+el_cvt_tbuf_x1 holds eighteen transistors in ten columns and is drawn from its plan, cells/el_cvt_tbuf_x1.plan. On the order of the column search the two-layer router stops at A (5 of 13 nets routed, from tests/cases/netlist/el_cvt_tbuf_x1.spice). The plan puts the output stage at the left, so that QB is the only net between it and the latch, and names each net's Metal1 rows. The latch's N fingers share one diffusion from Q to QB, and XSET and XRESET share no diffusion net with another NMOS and stand side by side, a diffusion break apart, so that A and A_N stay short. A search over column orders of the sixteen-device cell found orders one site narrower than its plan, with A and A_N at opposite ends, where both cross the output stage. It was not repeated for the present cell. Its synthesis time is one Magic run with EL_BUILD in a scratch folder.
 
 el_bbl_buf_x1 holds eleven transistors and takes the place of a latch and a buffer, so it cannot be compared with sg13g2_buf_1 alone. Its width comes from the study's 1.4 um header fingers and the 1.0 um bridge gate, which set the tallest and widest columns. Its symmetry figures (make symmetry, from the netlist of `signoff extract`) were 0.8% for A and A_N and 7.2% for Y and Y_N, and after the router changes for the mux they are 1.0% and 7.7% (make symmetry on 2026-12-20).
 

@@ -27,8 +27,8 @@ Nominal models, 500 MHz sinusoidal clocks, driven by the study copy of el_bbl_bu
 
 | figure | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
 |---|---|---|
-| rising clock of the driver to Z at half swing, 5 fF | 526 ps | 671 ps |
-| the same, 20 fF | 616 ps | 813 ps, does not settle before the falling clock |
-| time left from Z settled to the falling clock, 5 fF | 414 ps | 241 ps |
+| rising clock of the driver to Z at half swing, 5 fF | 509 ps | 660 ps |
+| the same, 20 fF | 599 ps | 803 ps, does not settle before the falling clock |
+| time left from Z settled to the falling clock, 5 fF | 430 ps | 252 ps |
 
 Load Z with at most 5 fF at 500 MHz at ss.
