@@ -33,7 +33,7 @@ benches/cvt_chain.sp puts el_cvt_tbuf_x1 behind the mux of pc_charge.sp and an N
 
 el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn from plans, cells/el_bbl_mux2_x1.plan and cells/el_cvt_tbuf_x1.plan, which give their column order and their Metal3 or Metal1 rows (Synthesiser, section Planned cells). The LEF of el_bbl_mux2_x1 blocks Metal3 over the cell.
 
-The table is the CI run of 7c49d2c on a clean clone under `taskset -c 2,3` (CI budget, section Measured), which ended SIGNOFF OPEN. The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.
+The table is the CI run of a4f1c75 on a clean clone under `taskset -c 0,1` (CI budget, section Measured), which ended SIGNOFF OPEN. The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.
 
 | cell | schematic | layout | LEF | Verilog | drc, lvs, pex, lef, original, abutment | logic | bench rows |
 |---|---|---|---|---|---|---|---|

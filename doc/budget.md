@@ -4,7 +4,7 @@ CI must end within 60 minutes on a two-core machine, of which we keep 15 minutes
 
 ## Measured
 
-Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The issue 8 runs, on 2026-12-20, also cleared the environment with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE. The two-core run prefixed the command with `taskset -c 0,1`. The issue 9 runs went side by side on 2026-12-20, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so its wider column is six cores, not eight. Both include `apt-get update`, whose time varies by several seconds from run to run. The issue 10 run, on 2026-12-20, was the two-core run alone, with cores 2 to 7 running other simulations, and its signoff run took 754 s in spec and 515 s in faults. The issue 11 run, on 2026-12-20, was a fresh clone beside the project's parent folder, so the lock check ran, under `taskset -c 0,1` with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE, and with no other simulation running; its signoff run took 960 s in spec and 524 s in faults. The issue 16 run, on 2026-12-20, was set up as the issue 11 run, under `taskset -c 2,3` while a second clean clone of the same commit ran `make`, `make test`, `make pictures` and `make check` one after the other under `taskset -c 0,1` (times in the README, section State). Its signoff run took 813 s in spec and 447 s in faults, with seven planted faults against six. The issue 17 run, on 2026-12-21, was set up as the issue 11 run under `taskset -c 0,1`, while cores 4 to 7 ran a ring study for its first ten minutes. Its signoff run took 808 s in spec and 364 s in faults.
+Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folder> CI=true bash .ci/run`, on 2026-12-19 on this machine (8 cores). The issue 8 runs, on 2026-12-20, also cleared the environment with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE. The two-core run prefixed the command with `taskset -c 0,1`. The issue 9 runs went side by side on 2026-12-20, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so its wider column is six cores, not eight. Both include `apt-get update`, whose time varies by several seconds from run to run. The issue 10 run, on 2026-12-20, was the two-core run alone, with cores 2 to 7 running other simulations, and its signoff run took 754 s in spec and 515 s in faults. The issue 11 run, on 2026-12-20, was a fresh clone beside the project's parent folder, so the lock check ran, under `taskset -c 0,1` with `env -i` but for PATH, PDK_ROOT and PYTHON_EXE, and with no other simulation running; its signoff run took 960 s in spec and 524 s in faults. The issue 16 run, on 2026-12-20, was set up as the issue 11 run, under `taskset -c 2,3` while a second clean clone of the same commit ran `make`, `make test`, `make pictures` and `make check` one after the other under `taskset -c 0,1` (times in the README, section State). Its signoff run took 813 s in spec and 447 s in faults, with seven planted faults against six. The issue 17 run, on 2026-12-21, was set up as the issue 11 run under `taskset -c 0,1`, while cores 4 to 7 ran a ring study for its first ten minutes. Its signoff run took 808 s in spec and 364 s in faults. The issue 26 run, on 2026-12-21, was set up as the issue 11 run under `taskset -c 0,1`, while cores 2 to 7 ran study simulations for parts of it. Its signoff run took 853 s in spec and 127 s in faults.
 
 | landing | cells | 8 cores | 2 cores |
 |---|---|---|---|
@@ -18,6 +18,7 @@ Each run was a fresh clone of main with an empty HOME, run as `HOME=<empty folde
 | el_cvt_tbuf_x1 drawn, the converter on bbl_chain, bbl_restart with 10 mismatch samples at tt and ss, tbuf_cap, tests/converter.test (issue 11) | 5 | not run | 1572 s |
 | one ring for every clocked cell, pc_charge at a 250th of a period, router cases with refusals, stale_lef fault (issue 16, 7c49d2c) | 5 | not run | 1427 s |
 | decomposition figures in pc_charge, circuit study tools and their tests, no cell changed (issue 17, bf258bb) | 5 | not run | 1326 s |
+| converter behind the mux (cvt_chain) with 40 mismatch samples at ss at 25, 0 and -40 C, series devices in the converter's latch (issue 26, a4f1c75) | 5 | not run | 1085 s |
 
 Stages of the first two-core run, timed one by one in the same clone with `taskset -c 0,1`:
 
@@ -43,6 +44,7 @@ Each figure is one run on one core (`taskset -c 0` or `-c 1`, `OMP_NUM_THREADS=1
 | one sample of bbl_restart, tt | 5.9 s |
 | pc_charge, 64 cycles of the mux and sg13g2_mux2_1, tt, step of a 500th / a 250th of a period | 161.5 s / 81.8 s |
 | pc_charge_buf, tt, the same two steps | 8.8 s / 5.5 s |
+| one sample of cvt_chain (seven buffer stages, the mux and the converter, 70 periods), ss, on 2026-12-21 | 9.7 s |
 | tbuf_cap, tt | 4.1 s |
 | synthesis of el_bbl_mux2_x1 / el_bbl_buf_x1 / el_cvt_tbuf_x1 (`make build/mag/NAME.mag`) | 28.6 s / 1.2 s / 0.9 s |
 | the unit tests of 1df1579 (`make test`, two cores) | 39.3 s |
