@@ -31,6 +31,10 @@ benches/cvt_chain.sp puts el_cvt_tbuf_x1 behind the mux of pc_charge.sp and an N
 
 ## State
 
+Every figure of the library is for sinusoidal PC and PC_b at 500 MHz, and the cells are specified at that frequency. They are dynamic, so at lower frequencies the evaluated difference falls at fast, hot corners. In a copy of the sign-off ring's run deck with the drawn, extracted cells, nominal models and only the corner and frequency changed (a scratch edit on 2026-12-21, not kept), the buffers and the mux compute wrong bits at 50 MHz at ff and at fs, 1.32 V, 125 C, and el_cvt_tbuf_x1 takes 3 wrong values at 100 MHz at fs, 1.32 V, 125 C. The lowest frequency that we checked without a wrong bit at tt, ss, ff and fs (the last two at 1.32 V and 125 C) is 200 MHz, and there the evaluated differences are below the sign-off target of 270 mV.
+
+The cells are designed for -40 to 125 C. signoff checks them at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), and el_cvt_tbuf_x1 also at ss at 25, 0 and -40 C behind the mux (rows cvt_chain_z_wrong_bits, cvt_chain_z_hold_margin and cvt_chain_z_setup_margin). No row judges the BBL gates at ss below 125 C. The sign-off ring run there with 40 mismatch samples (`signoff sim signoff/el_cells.toml bbl_ring --corner ss --samples 40 --at temp=25,0,-40`) has no wrong mux bit and no wrong Z, but a buffer stage boosts less than half the supply in 3 samples at 25 C, 23 at 0 C and all 40 at -40 C. In sample 24 at -40 C that is the buffer that drives the mux select alone, at 0.444 V, and the same buffer misses chain_swing at ss and 125 C.
+
 el_tap, el_inv_x1, el_bbl_buf_x1, el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn so far. el_bbl_mux2_x1 and el_cvt_tbuf_x1 are drawn from plans, cells/el_bbl_mux2_x1.plan and cells/el_cvt_tbuf_x1.plan, which give their column order and their Metal3 or Metal1 rows (Synthesiser, section Planned cells). The LEF of el_bbl_mux2_x1 blocks Metal3 over the cell.
 
 The table is the CI run of a4f1c75 on a clean clone under `taskset -c 0,1` (CI budget, section Measured), which ended SIGNOFF OPEN. The check `original` compares each cell's diffusion, poly and Metal1 with every kit cell, however it is moved or turned, and fails a cell that equals one. Cells without devices, such as el_tap, are not compared.

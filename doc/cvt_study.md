@@ -88,7 +88,7 @@ signoff simulates the extracted cell on stage 3 of benches/bbl_ring.sp, the ring
 | tbuf_zcap_ratio | at most 1 | 0.607 (ss) |
 | tbuf_cap_check | 9.9 to 10.1 fF | 10.0 fF |
 
-The same run passed drc, lvs, pex, lef, original and abutment with the other four cells, and logic at tt and ss on the vectors of signoff/el_cells.toml (set, hold, reset, output off, a value taken while the output is off, and the output on again). The converter lowers the swing of its driver in the ring (section Load on the driver).
+In the same run the latest change of Z reached half swing 573 ps (tt) and 753 ps (ss) after the driver's rising PC in the ring, and 807 ps at ss and -40 C behind the mux (figure z_delay_ps, which no row bounds). The same run passed drc, lvs, pex, lef, original and abutment with the other four cells, and logic at tt and ss on the vectors of signoff/el_cells.toml (set, hold, reset, output off, a value taken while the output is off, and the output on again). The converter lowers the swing of its driver in the ring (section Load on the driver).
 
 ## Load on the driver
 
@@ -106,13 +106,13 @@ Stage 3's swing depends on the data: 0.893 V on two of the four boosts of the pa
 The converter never closes on the falling PC (design review R7), because nothing in it is clocked. From the rows above:
 
 - **Hold against the falling PC.** While the driver's PC falls, the pair is split only in the sense of the value held. Z stays within 2.6 mV of its rail from the falling PC to the next rising one in every run of the differential latch (figure z_worst_error_V), and the latch crosses over for a new value at least 389 ps (tt) and 473 ps (ss) after that rising PC crosses half the supply, so Z never changes during an evaluation.
-- **Setup against the rising PC.** Z settles within a tenth of the supply at most 586 ps (tt) and 767 ps (ss) after the rising PC crosses half the supply, which leaves at least 414 ps and 233 ps before the falling PC takes the inputs away.
+- **Setup against the rising PC.** Z settles within a tenth of the supply at most 586 ps (tt) and 767 ps (ss) after the rising PC crosses half the supply, which leaves at least 414 ps and 233 ps before the falling PC takes the inputs away. These are figures of the schematic study copies of the converter and of the fourteen-device buffer. Behind the drawn eleven-device buffer the extracted cells leave at least 362.4 ps at tt and 153.3 ps at ss in the sign-off ring, and 104.5 ps at ss and -40 C behind the mux (section Sign-off).
 
 signoff holds the extracted cell to both, with 40 mismatch samples at tt and ss in the ring (rows chain_z_hold_margin and chain_z_setup_margin, at least 0 ps) and at ss at 25, 0 and -40 C behind the mux (rows cvt_chain_z_hold_margin and cvt_chain_z_setup_margin).
 
 ## Delay
 
-From the driver's rising PC crossing half the supply to Z at half swing, nominal models, latest of the checked changes (`benches/study/run.sh benches/bbl_chain.sp CORNER zload=LOAD`):
+From the driver's rising PC crossing half the supply to Z at half swing, on the study copies with nominal models, latest of the checked changes (`benches/study/run.sh benches/bbl_chain.sp CORNER zload=LOAD`). The extracted cells' figures are in section Sign-off.
 
 | corner | 5 fF | 20 fF |
 |---|---|---|

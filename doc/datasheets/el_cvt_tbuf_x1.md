@@ -21,9 +21,20 @@ After both clocks have been stopped low and restarted, with either clock first, 
 
 The bench bbl_restart checks this for four stages at tt and ss (Converter study, section Restart).
 
+## Operating conditions
+
+The cell is specified with 500 MHz sinusoidal power clocks on its driver, from -40 to 125 C. signoff checks it on the extracted cells at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) in the sign-off ring, and at ss at 25, 0 and -40 C behind el_bbl_mux2_x1, with 40 mismatch samples at each point and no wrong Z in any of them (Converter study, section Sign-off). The cell is not specified at lower clock frequencies. At 100 MHz the converter takes 3 wrong values at fs, 1.32 V and 125 C, and at 50 MHz its drivers compute wrong bits at ff and at fs, 1.32 V and 125 C, in the sign-off ring with nominal models.
+
 ## Figures
 
-Nominal models, 500 MHz sinusoidal clocks, driven by the study copy of el_bbl_buf_x1 in benches/bbl_chain.sp (Converter study).
+Behind the drawn el_bbl_buf_x1, extracted cells, worst of 40 mismatch samples, 5 fF on Z. The tt and ss columns come from the sign-off ring and the ss, -40 C column from the chain behind the mux (Converter study, section Sign-off).
+
+| figure | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C |
+|---|---|---|---|
+| rising clock of the driver to Z at half swing | 573 ps | 753 ps | 807 ps |
+| time left from Z settled to the falling clock | 362 ps | 153 ps | 105 ps |
+
+The study table below is for the schematic study copies of this converter and of a fourteen-device el_bbl_buf_x1 that the library does not ship, in benches/bbl_chain.sp with nominal models (Converter study, sections Hold and setup and Delay). Use the table above for a budget.
 
 | figure | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
 |---|---|---|
