@@ -155,6 +155,15 @@ proc pc_charge::meter {states extras} {
     join $lines "\n"
 }
 
+# CLOCKS
+proc pc_charge::clocks {} {
+    list "* CLOCKS" \
+        "* PC starts at its trough, so P gates evaluate around every multiple of the period." \
+        "VSS     VSS   0  0" "VDD     VDD   0  {vdd}" \
+        "VPC     PC    0  SIN({vdd/2} {vdd/2} {freq} 0 0 -90)" \
+        "VPCB    PC_b  0  SIN({vdd/2} {vdd/2} {freq} 0 0 90)" ""
+}
+
 # DATA
 # Bit source, XPRE and XDRV of each input, with their loads. Input k carries
 # bit k of the state.
@@ -196,11 +205,7 @@ proc pc_charge::bench {cell inputs kit kit_ports} {
         ".param vdd=1.2 freq=500e6 load=4.5f edge=50p" ".param per={1/freq}" \
         ".csparam per={per}" ".csparam supply={vdd}" ""
 
-    lappend text "* CLOCKS" \
-        "* PC starts at its trough, so P gates evaluate around every multiple of the period." \
-        "VSS     VSS   0  0" "VDD     VDD   0  {vdd}" \
-        "VPC     PC    0  SIN({vdd/2} {vdd/2} {freq} 0 0 -90)" \
-        "VPCB    PC_b  0  SIN({vdd/2} {vdd/2} {freq} 0 0 90)" ""
+    lappend text {*}[clocks]
 
     lappend text "* METERED SUPPLIES OF THE CELL UNDER TEST AND THE KIT CELL" [metered_sources] ""
 
@@ -287,11 +292,7 @@ proc pc_charge::chain {} {
         ".param vdd=1.2 freq=500e6 load=4.5f zload=5f edge=50p" ".param per={1/freq}" \
         ".csparam per={per}" ".csparam supply={vdd}" ""
 
-    lappend text "* CLOCKS" \
-        "* PC starts at its trough, so P gates evaluate around every multiple of the period." \
-        "VSS     VSS   0  0" "VDD     VDD   0  {vdd}" \
-        "VPC     PC    0  SIN({vdd/2} {vdd/2} {freq} 0 0 -90)" \
-        "VPCB    PC_b  0  SIN({vdd/2} {vdd/2} {freq} 0 0 90)" ""
+    lappend text {*}[clocks]
 
     lappend text "* DATA" \
         "* Each input is an ideal N-phase output that follows PC_b, a P-phase BBL stage and" \
@@ -309,9 +310,29 @@ proc pc_charge::chain {} {
 
     lassign [z_states $states] first last
     set values [lmap state $states {selected $state}]
-    set map [list @FIRST@ $first @LAST@ $last @END@ [expr {$last + $depth}] @DEPTH@ $depth @VALUES@ $values]
+    set searches [string trimright [join [list [search t_flip latch <] [search t_mid z_mid <] [search t_settle z_far >]] ""] \n]
+    set map [list @FIRST@ $first @LAST@ $last @END@ [expr {$last + $depth}] @DEPTH@ $depth @VALUES@ $values \
+        @SEARCHES@ $searches]
     lappend text [string map $map [z_control]] "" ".end"
     return "[join $text \n]\n"
+}
+
+# Crossing search of the Z checks: the time at which a vector first leaves
+# the sense of its comparison, from half a period before the receiver's PC
+# crossing to half a period after it.
+proc pc_charge::search {time vector sense} {
+    string map [list @TIME@ $time @VECTOR@ $vector @SENSE@ $sense] {      let i = at_cross - half
+      while @VECTOR@[i] @SENSE@ 0 and i < last
+        let i = i + 1
+      end
+      let @TIME@ = half*step
+      if i < last
+        let @TIME@ = (i - 1 - at_cross + @VECTOR@[i - 1]/(@VECTOR@[i - 1] - @VECTOR@[i]))*step
+      end
+      if i = at_cross - half
+        let @TIME@ = -half*step
+      end
+}
 }
 
 # The Z checks of benches/bbl_ring.sp, one for each top of the receiver.
@@ -391,39 +412,7 @@ while j <= @LAST@ and complete = 1
       * changed at the start of the search, a half period early, takes minus a
       * half period.
       let last = at_cross + half
-      let i = at_cross - half
-      while latch[i] < 0 and i < last
-        let i = i + 1
-      end
-      let t_flip = half*step
-      if i < last
-        let t_flip = (i - 1 - at_cross + latch[i - 1]/(latch[i - 1] - latch[i]))*step
-      end
-      if i = at_cross - half
-        let t_flip = -half*step
-      end
-      let i = at_cross - half
-      while z_mid[i] < 0 and i < last
-        let i = i + 1
-      end
-      let t_mid = half*step
-      if i < last
-        let t_mid = (i - 1 - at_cross + z_mid[i - 1]/(z_mid[i - 1] - z_mid[i]))*step
-      end
-      if i = at_cross - half
-        let t_mid = -half*step
-      end
-      let i = at_cross - half
-      while z_far[i] > 0 and i < last
-        let i = i + 1
-      end
-      let t_settle = half*step
-      if i < last
-        let t_settle = (i - 1 - at_cross + z_far[i - 1]/(z_far[i - 1] - z_far[i]))*step
-      end
-      if i = at_cross - half
-        let t_settle = -half*step
-      end
+@SEARCHES@
       if t_flip < z_hold
         let z_hold = t_flip
       end
